@@ -1,0 +1,136 @@
+# ============================================================================
+# trim.py                      calibration on the whole circuit, then RC error
+# ============================================================================
+# Runs the power-up calibration of rudder_sigma at this corner and sample,
+# reads the code it loads, then takes the gain of each integrator at 10 kHz
+# at that code with its own OTA and loads, against nominal R*C.
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_run as ng  # noqa: E402
+
+TS = 312.5e-9
+RELEASE = 2e-6
+STOP = RELEASE + 60 * TS
+TAU1 = 40e3 * 14.0e-12            # nominal Rin * C1
+TAU2 = 160e3 * 7.0e-12            # nominal R2 * C2
+FREQUENCY = 10e3
+
+
+def calibration_deck(root):
+    return "\n".join([
+        "rudder-sigma calibration",
+        *ng.header_lines(),
+        ".option num_threads=1 method=gear",
+        f'.model rs_cal_logic d_cosim simulation="{root}/build/cosim/rs_cal_cosim.so"',
+        "vdd  vdd   0 pwl(0 0 0.5u {vdd})",
+        "vcm  vcm   0 {vcm}",
+        "vrp  vrefp 0 {vrefp}",
+        "vrn  vrefn 0 {vrefn}",
+        "iib  0 ibias {ibias}",
+        "vclk clks  0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)",
+        "rclk clks  clk 50",
+        f"vrst rstn  0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
+        "rinp vcm   vinp 50",
+        "rinn vcm   vinn 50",
+        "x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn",
+        "+  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 ready rudder_sigma",
+        ".control",
+        "save v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+        " v(x1.v1p) v(x1.v1n) v(x1.yp) v(x1.yn) v(vcm)",
+        f"tran 1n {STOP} 0 10n",
+        "let half = {vdd}/2",
+        "meas tran t_ready when v(ready)=half rise=1",
+        f"let cycles = (t_ready - {RELEASE})/{TS}",
+        'echo "cal_cycles = $&cycles"',
+        f"meas tran b0 find v(trim0) at={STOP}",
+        f"meas tran b1 find v(trim1) at={STOP}",
+        f"meas tran b2 find v(trim2) at={STOP}",
+        f"meas tran b3 find v(trim3) at={STOP}",
+        f"meas tran b4 find v(trim4) at={STOP}",
+        "let code = (b0>half) + 2*(b1>half) + 4*(b2>half) + 8*(b3>half) + 16*(b4>half)",
+        'echo "code = $&code"',
+        f"meas tran v1p_max max v(x1.v1p) from={RELEASE} to=t_ready",
+        f"meas tran v1p_min min v(x1.v1p) from={RELEASE} to=t_ready",
+        f"meas tran v1n_max max v(x1.v1n) from={RELEASE} to=t_ready",
+        f"meas tran v1n_min min v(x1.v1n) from={RELEASE} to=t_ready",
+        f"meas tran yp_max max v(x1.yp) from={RELEASE} to=t_ready",
+        f"meas tran yp_min min v(x1.yp) from={RELEASE} to=t_ready",
+        f"meas tran yn_max max v(x1.yn) from={RELEASE} to=t_ready",
+        f"meas tran yn_min min v(x1.yn) from={RELEASE} to=t_ready",
+        "let int1_swing = max(max(v1p_max - {vcm}, {vcm} - v1p_min), max(v1n_max - {vcm}, {vcm} - v1n_min))",
+        "let adder_swing = max(max(yp_max - {vcm}, {vcm} - yp_min), max(yn_max - {vcm}, {vcm} - yn_min))",
+        'echo "int1_swing_v = $&int1_swing"',
+        'echo "adder_swing_v = $&adder_swing"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def gain_deck(code):
+    return "\n".join([
+        "rudder-sigma integrator gains at the trim code",
+        *ng.header_lines(),
+        ".option num_threads=1",
+        "vdd  vdd   0 {vdd}",
+        "vcm  vcm   0 {vcm}",
+        "vrp  vrefp 0 {vrefp}",
+        "vrn  vrefn 0 {vrefn}",
+        "ib1  ib1   0 5u",
+        "ib2  ib2   0 5u",
+        "vzero lo   0 0",
+        "vone  hi   0 {vdd}",
+        "vinp sp   0 dc {vcm} ac 0.5",
+        "vinn sn   0 dc {vcm} ac 0.5 180",
+        "rinp sp   vinp 50",
+        "rinn sn   vinn 50",
+        "* bits of the loaded code",
+        *[f"vb{j} trim{j} 0 {'{vdd}' if code >> j & 1 else 0}" for j in range(5)],
+        "xint1 vdd 0 ib1 vcm vinp vinn sump sumn v1p v1n lo lo trim0 trim1 trim2 trim3 trim4 int1",
+        "xint2 vdd 0 ib2 vcm v1p v1n v2p v2n lo trim0 trim1 trim2 trim3 trim4 int2",
+        "* DAC held at +1 unit, its drivers are AC ground",
+        "xdac vdd 0 vrefp vrefn hi hi hi hi lo lo lo lo lo lo lo hi hi hi lo lo sump sumn dac",
+        "* adder sampling capacitors as loads",
+        "xc1p v1p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+        "xc1n v1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+        "xc2p v2p vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
+        "xc2n v2n vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
+        ".control",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let h1 = abs(v(v1p) - v(v1n))",
+        "let h2 = abs((v(v2p) - v(v2n))/(v(v1p) - v(v1n)))",
+        f"let tau1 = 1/(2*pi*{FREQUENCY}*h1[0])",
+        f"let tau2 = 1/(2*pi*{FREQUENCY}*h2[0])",
+        'echo "tau1 = $&tau1"',
+        'echo "tau2 = $&tau2"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    cal = ng.run("calibration", calibration_deck(root))
+    cycles, code, int1_swing, adder_swing = ng.need(
+        cal, "cal_cycles", "code", "int1_swing_v", "adder_swing_v")
+    gains = ng.run("gains", gain_deck(int(round(code))))
+    tau1, tau2 = ng.need(gains, "tau1", "tau2")
+    if not (math.isfinite(tau1) and math.isfinite(tau2)):
+        raise ng.SimulationError("integrator gain is not finite")
+    print(f"code = {int(round(code))}")
+    print(f"cal_cycles = {cycles:.2f}")
+    print(f"int1_swing_v = {int1_swing:.4f}")
+    print(f"adder_swing_v = {adder_swing:.4f}")
+    print(f"rc1_error_pct = {100 * (tau1 / TAU1 - 1):.3f}")
+    print(f"rc2_error_pct = {100 * (tau2 / TAU2 - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ng.SimulationError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,148 @@
+// ============================================================================
+// rs_cal.sv                    RC trim search of the integrator banks
+// ============================================================================
+
+module rs_cal #(
+  parameter int unsigned INTEGRATE = 3    // forced periods in each trial
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,                 // middle comparator, sampled on clk rise
+  output logic [4:0] trim,
+  output logic       ready,
+  output logic       cal,                 // input disconnected
+  output logic       rst1,                // int1 reset
+  output logic       rst2,                // int2 reset
+  output logic       hold,                // adder error branch at zero
+  output logic       force_p,             // DAC forced to +3 units
+  output logic       force_n,             // DAC forced to -3 units
+  output logic       tap_p,               // middle comparator on +cal tap
+  output logic       tap_n                // middle comparator on -cal tap
+);
+
+  // --------------------------------------------------------------------------
+  // State
+  // --------------------------------------------------------------------------
+
+  localparam logic [2:0] RESET           = 3'd0;
+  localparam logic [2:0] INTEGRATE_PHASE = 3'd1;
+  localparam logic [2:0] DECIDE          = 3'd2;
+  localparam logic [2:0] RELEASE         = 3'd3;
+  localparam logic [2:0] RUN             = 3'd4;
+
+  logic [2:0] phase,         phase_next;
+  logic       negative,      negative_next;   // second search, -3 units against +cal
+  logic [2:0] bit_index,     bit_index_next;
+  logic [1:0] period,        period_next;
+  logic [4:0] code,          code_next;
+  logic [4:0] code_positive, code_positive_next;
+
+  // --------------------------------------------------------------------------
+  // Search
+  // --------------------------------------------------------------------------
+
+  logic [4:0] trial;
+  logic       keep;
+  logic [4:0] result;
+  logic [5:0] code_sum;
+
+  // The positive search drives v1 negative, so a fast trial reads below the
+  // -cal tap; the negative search mirrors it.
+  assign trial    = code | (5'd1 << bit_index);
+  assign keep     = negative ? cmp : ~cmp;
+  assign result   = keep ? trial : code;
+  assign code_sum = {1'b0, code_positive} + {1'b0, result} + 6'd1;
+
+  always_comb begin
+    phase_next         = phase;
+    negative_next      = negative;
+    bit_index_next     = bit_index;
+    period_next        = period;
+    code_next          = code;
+    code_positive_next = code_positive;
+    case (phase)
+      RESET: begin
+        phase_next  = INTEGRATE_PHASE;
+        period_next = 2'd0;
+      end
+
+      INTEGRATE_PHASE: begin
+        period_next = period + 2'd1;
+        if (period == 2'(INTEGRATE - 1)) phase_next = DECIDE;
+      end
+
+      DECIDE: begin
+        if (bit_index != 3'd0) begin
+          code_next      = result;
+          bit_index_next = bit_index - 3'd1;
+          phase_next     = RESET;
+        end else if (!negative) begin
+          code_positive_next = result;
+          code_next          = 5'd0;
+          negative_next      = 1'b1;
+          bit_index_next     = 3'd4;
+          phase_next         = RESET;
+        end else begin
+          code_next  = code_sum[5:1];
+          phase_next = RELEASE;
+        end
+      end
+
+      default: phase_next = RUN;
+    endcase
+  end
+
+  // --------------------------------------------------------------------------
+  // Outputs
+  // --------------------------------------------------------------------------
+
+  // Outputs are registered from the next state, so the switches never see a
+  // decode glitch. The tap select and the holds stay asserted through
+  // DECIDE, whose strobe still compares against the calibration tap.
+  logic       searching;
+  logic       forcing;
+  logic [4:0] trim_next;
+
+  assign searching = phase_next == RESET || phase_next == INTEGRATE_PHASE || phase_next == DECIDE;
+  assign forcing   = phase_next == RESET || phase_next == INTEGRATE_PHASE;
+  assign trim_next = searching ? (code_next | (5'd1 << bit_index_next)) : code_next;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= RESET;
+      negative      <= 1'b0;
+      bit_index     <= 3'd4;
+      period        <= 2'd0;
+      code          <= 5'd0;
+      code_positive <= 5'd0;
+      trim          <= 5'd16;
+      ready         <= 1'b0;
+      cal           <= 1'b1;
+      rst1          <= 1'b1;
+      rst2          <= 1'b1;
+      hold          <= 1'b1;
+      force_p       <= 1'b1;
+      force_n       <= 1'b0;
+      tap_p         <= 1'b0;
+      tap_n         <= 1'b1;
+    end else begin
+      phase         <= phase_next;
+      negative      <= negative_next;
+      bit_index     <= bit_index_next;
+      period        <= period_next;
+      code          <= code_next;
+      code_positive <= code_positive_next;
+      trim          <= trim_next;
+      ready         <= phase_next == RUN;
+      cal           <= searching;
+      rst1          <= phase_next == RESET || phase_next == RELEASE;
+      rst2          <= phase_next != RUN;
+      hold          <= phase_next != RUN;
+      force_p       <= forcing && !negative_next;
+      force_n       <= forcing && negative_next;
+      tap_p         <= searching && negative_next;
+      tap_n         <= searching && !negative_next;
+    end
+  end
+
+endmodule
