@@ -2,14 +2,30 @@
 # Makefile                     build, run and test rudder-sigma
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/rudder_sigma.toml
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN    := signoff/rudder_sigma.toml
 COSIM   := build/cosim/rs_cal_cosim.so
 RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 
-.PHONY: all cosim test signoff sine clean
+# Benches call python3 by name, so the project's environment goes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim
+.PHONY: all setup cosim test pytest signoff sine clean
+
+all: setup cosim
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -27,17 +43,26 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # ----------------------------------------------------------------------------
-# Runs
+# Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: cosim
+test: pytest signoff
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: setup cosim
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
-sine: cosim
-	signoff sim $(CONFIG) sine --corner tt
+# ----------------------------------------------------------------------------
+# Main job: the whole circuit converting a sine at typical
+# ----------------------------------------------------------------------------
+
+sine: setup cosim
+	signoff sim $(MAIN) sine --corner tt
 	$(PYTHON) benches/plot_spectrum.py build/signoff/rudder_sigma.sim.sine/spec/sine/tt doc/sine_spectrum.png
 
 clean:

@@ -9,23 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import spectrum  # noqa: E402
+from codes import codes_from_table, period_samples  # noqa: E402
 
 RECORD = 1024
 SIGNAL_BIN = 5
-GRID = 4                 # linearized points per clock period
-PHASE = 3                # the point 78 ns after the clock rises on the grid
-
-
-def codes_from_table(table, vdd):
-    """wrdata gives (time, value) pairs; T bits come first, then TRIM."""
-    values = table[:, 1::2]
-    if values.shape[1] < 12:
-        raise spectrum.RecordError("codes table lacks columns")
-    bits = values[:, :7] > vdd / 2
-    levels = (2 * bits.astype(int) - 1).sum(axis=1)
-    trim = (values[:, 7:12] > vdd / 2).astype(int) @ (1 << np.arange(5))
-    return table[:, 0], levels, trim
 
 
 def main():
@@ -33,7 +22,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     table = spectrum.load_codes(folder / "codes.txt")
     _, levels, trim = codes_from_table(table, vdd)
-    samples = levels[PHASE::GRID]
+    samples = period_samples(levels)
     if samples.size < RECORD:
         raise spectrum.RecordError(f"only {samples.size} samples, {RECORD} needed")
     record = samples[-RECORD:] / 7.0

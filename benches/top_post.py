@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import spectrum  # noqa: E402
-from sine_post import GRID, PHASE, codes_from_table  # noqa: E402
+from codes import codes_from_table, period_samples  # noqa: E402
 
 TS = 312.5e-9
 STEPS = [(20e-6, -0.6), (70e-6, 0.0), (120e-6, 0.45)]     # start, input in FS
@@ -35,7 +36,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     table = spectrum.load_codes(folder / "codes.txt")
     _, levels, trim = codes_from_table(table, vdd)
-    samples = levels[PHASE::GRID]
+    samples = period_samples(levels)
     errors = dc_errors(samples)
     for (_, level), error in zip(STEPS, errors):
         print(f"dc_error_{'m' if level < 0 else 'p'}{abs(level) * 100:.0f}_pct = {error:.3f}")

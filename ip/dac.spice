@@ -12,30 +12,30 @@
 * Force inversion
 * ----------------------------------------------------------------------------
 
-xmf1    fpb    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmf2    fpb    force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xmf3    fnb    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmf4    fnb    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmf1    fpb    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf2    fpb    force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmf3    fnb    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf4    fnb    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ----------------------------------------------------------------------------
 * Element 0
 * ----------------------------------------------------------------------------
 
 * d = t | force_p | force_n
-xm0a    db0    t0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm0b    db0    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm0c    db0    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm0d    x0a    t0     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm0e    x0b    force_p x0a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm0f    db0    force_n x0b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm0g    d0     db0    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm0h    d0     db0    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0a    db0    t0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0b    db0    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0c    db0    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0d    x0a    t0     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm0e    x0b    force_p x0a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm0f    db0    force_n x0b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm0g    d0     db0    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm0h    d0     db0    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm0pn   ep0    d0     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm0pp   ep0    d0     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm0nn   en0    db0    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm0np   en0    db0    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm0pn   ep0    d0     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0pp   ep0    d0     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm0nn   en0    db0    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0np   en0    db0    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp0_0 ep0     rp0_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -60,20 +60,20 @@ xrn0_7 rn0_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = t | force_p | force_n
-xm1a    db1    t1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm1b    db1    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm1c    db1    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm1d    x1a    t1     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm1e    x1b    force_p x1a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm1f    db1    force_n x1b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm1g    d1     db1    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm1h    d1     db1    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1a    db1    t1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1b    db1    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1c    db1    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1d    x1a    t1     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm1e    x1b    force_p x1a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm1f    db1    force_n x1b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm1g    d1     db1    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm1h    d1     db1    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm1pn   ep1    d1     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm1pp   ep1    d1     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm1nn   en1    db1    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm1np   en1    db1    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm1pn   ep1    d1     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1pp   ep1    d1     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm1nn   en1    db1    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1np   en1    db1    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp1_0 ep1     rp1_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -98,22 +98,22 @@ xrn1_7 rn1_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = (t & !force_n) | force_p
-xm2a    x2     t2     x2a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2b    x2a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2c    x2     t2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2d    x2     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2e    d2     x2     x2b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2f    x2b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2g    d2     x2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2h    d2     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2i    db2    d2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm2j    db2    d2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm2a    x2     t2     x2a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2b    x2a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2c    x2     t2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2d    x2     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2e    d2     x2     x2b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2f    x2b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2g    d2     x2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2h    d2     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2i    db2    d2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2j    db2    d2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm2pn   ep2    d2     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm2pp   ep2    d2     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm2nn   en2    db2    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm2np   en2    db2    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm2pn   ep2    d2     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2pp   ep2    d2     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm2nn   en2    db2    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2np   en2    db2    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp2_0 ep2     rp2_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -138,22 +138,22 @@ xrn2_7 rn2_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = (t & !force_n) | force_p
-xm3a    x3     t3     x3a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3b    x3a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3c    x3     t3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3d    x3     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3e    d3     x3     x3b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3f    x3b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3g    d3     x3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3h    d3     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3i    db3    d3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm3j    db3    d3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm3a    x3     t3     x3a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3b    x3a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3c    x3     t3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3d    x3     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3e    d3     x3     x3b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3f    x3b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3g    d3     x3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3h    d3     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3i    db3    d3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3j    db3    d3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm3pn   ep3    d3     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm3pp   ep3    d3     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm3nn   en3    db3    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm3np   en3    db3    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm3pn   ep3    d3     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3pp   ep3    d3     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm3nn   en3    db3    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3np   en3    db3    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp3_0 ep3     rp3_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -178,22 +178,22 @@ xrn3_7 rn3_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = (t & !force_n) | force_p
-xm4a    x4     t4     x4a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4b    x4a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4c    x4     t4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4d    x4     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4e    d4     x4     x4b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4f    x4b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4g    d4     x4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4h    d4     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4i    db4    d4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm4j    db4    d4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm4a    x4     t4     x4a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4b    x4a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4c    x4     t4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4d    x4     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4e    d4     x4     x4b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4f    x4b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4g    d4     x4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4h    d4     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4i    db4    d4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4j    db4    d4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm4pn   ep4    d4     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm4pp   ep4    d4     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm4nn   en4    db4    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm4np   en4    db4    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm4pn   ep4    d4     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4pp   ep4    d4     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm4nn   en4    db4    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4np   en4    db4    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp4_0 ep4     rp4_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -218,20 +218,20 @@ xrn4_7 rn4_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = t & !force_p & !force_n
-xm5a    d5     tb5    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm5b    d5     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm5c    d5     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm5d    x5a    tb5    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm5e    x5b    force_p x5a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm5f    d5     force_n x5b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm5g    db5    d5     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm5h    db5    d5     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm5a    d5     tb5    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm5b    d5     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm5c    d5     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm5d    x5a    tb5    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm5e    x5b    force_p x5a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm5f    d5     force_n x5b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm5g    db5    d5     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm5h    db5    d5     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm5pn   ep5    d5     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm5pp   ep5    d5     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm5nn   en5    db5    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm5np   en5    db5    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm5pn   ep5    d5     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5pp   ep5    d5     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm5nn   en5    db5    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5np   en5    db5    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp5_0 ep5     rp5_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
@@ -256,20 +256,20 @@ xrn5_7 rn5_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * ----------------------------------------------------------------------------
 
 * d = t & !force_p & !force_n
-xm6a    d6     tb6    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm6b    d6     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm6c    d6     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xm6d    x6a    tb6    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm6e    x6b    force_p x6a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm6f    d6     force_n x6b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
-xm6g    db6    d6     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xm6h    db6    d6     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm6a    d6     tb6    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6b    d6     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6c    d6     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6d    x6a    tb6    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm6e    x6b    force_p x6a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm6f    d6     force_n x6b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm6g    db6    d6     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm6h    db6    d6     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
-xm6pn   ep6    d6     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm6pp   ep6    d6     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
-xm6nn   en6    db6    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm6np   en6    db6    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48p as=3.48p pd=24.6u ps=24.6u
+xm6pn   ep6    d6     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6pp   ep6    d6     vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm6nn   en6    db6    vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6np   en6    db6    vrefp  vrefp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * 280 kOhm each side in eight kit pieces, so the line delay is simulated
 xrp6_0 ep6     rp6_1   VSS sky130_fd_pr__res_high_po w=5.73 l=616.6

@@ -31,16 +31,16 @@ xr9   ncal_p  vrefp   VSS sky130_fd_pr__res_high_po w=2.85 l=62.19
 * ----------------------------------------------------------------------------
 
 * sel_c = nor(tap_p, tap_n)
-xmd1  sel_c  tap_p  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xmd2  sel_c  tap_n  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xmd3  sel_x  tap_p  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmd4  sel_c  tap_n  sel_x  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmd5  sel_cb sel_c  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xmd6  sel_cb sel_c  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmd7  tap_pb tap_p  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xmd8  tap_pb tap_p  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
-xmd9  tap_nb tap_n  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122p as=0.122p pd=1.42u ps=1.42u
-xmd10 tap_nb tap_n  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmd1  sel_c  tap_p  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd2  sel_c  tap_n  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd3  sel_x  tap_p  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmd4  sel_c  tap_n  sel_x  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmd5  sel_cb sel_c  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd6  sel_cb sel_c  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmd7  tap_pb tap_p  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd8  tap_pb tap_p  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmd9  tap_nb tap_n  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd10 tap_nb tap_n  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Middle comparator taps
@@ -48,18 +48,18 @@ xmd10 tap_nb tap_n  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244p a
 * Gates of 2 um / 0.15 um pass 0.66 to 1.14 V with a few kOhm at 1.7 V, which
 * charges the 80 fF input capacitors in well under a ns.
 
-xms1  tp3 sel_c  n_0    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms2  tp3 sel_cb n_0    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms3  tp3 tap_p  ncal_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms4  tp3 tap_pb ncal_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms5  tp3 tap_n  ncal_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms6  tp3 tap_nb ncal_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms7  tn3 sel_c  n_0    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms8  tn3 sel_cb n_0    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms9  tn3 tap_p  ncal_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms10 tn3 tap_pb ncal_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms11 tn3 tap_n  ncal_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xms12 tn3 tap_nb ncal_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xms1  tp3 sel_c  n_0    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2  tp3 sel_cb n_0    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3  tp3 tap_p  ncal_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4  tp3 tap_pb ncal_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5  tp3 tap_n  ncal_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms6  tp3 tap_nb ncal_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms7  tn3 sel_c  n_0    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms8  tn3 sel_cb n_0    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms9  tn3 tap_p  ncal_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms10 tn3 tap_pb ncal_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms11 tn3 tap_n  ncal_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms12 tn3 tap_nb ncal_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Wire loads

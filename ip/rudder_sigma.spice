@@ -6,7 +6,7 @@
 * outputs reach the switches through bridges and kit buffers.
 
 .subckt rudder_sigma VDD VSS VINP VINN VCM VREFP VREFN IBIAS CLK RST_N
-+ T0 T1 T2 T3 T4 T5 T6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY
++ T0 T1 T2 T3 T4 T5 T6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY
 
 * ----------------------------------------------------------------------------
 * Bias and clocks
@@ -19,8 +19,8 @@ xclk  VDD VSS CLK p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb lat lck clockgen
 * Loop filter
 * ----------------------------------------------------------------------------
 
-xint1 VDD VSS ib_int1 VCM VINP VINN sump sumn v1p v1n cal rst1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 int1
-xint2 VDD VSS ib_int2 VCM v1p v1n v2p v2n rst2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 int2
+xint1 VDD VSS ib_int1 VCM VINP VINN sump sumn v1p v1n cal rst1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 int1
+xint2 VDD VSS ib_int2 VCM v1p v1n v2p v2n sump sumn rst2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 int2
 xadd  VDD VSS ib_add VCM VREFP VREFN v1p v1n v2p v2n T0 T1 T2 T3 T4 T5 T6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 +     yp yn p1 p1b p1e p1eb p2 p2b p2e p2eb hold adder
 
@@ -42,12 +42,12 @@ aread [lck RST_N T3] [d_clk d_rst_n d_cmp] rs_read
 .model rs_read adc_bridge (in_low=0.9 in_high=0.9)
 
 alogic [d_clk d_rst_n d_cmp]
-+      [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_cal d_rst1 d_rst2 d_hold
++      [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_cal d_rst1 d_rst2 d_hold
 +       d_force_p d_force_n d_tap_p d_tap_n] rs_cal_logic
 
-adrive [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_cal d_rst1 d_rst2 d_hold
+adrive [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_cal d_rst1 d_rst2 d_hold
 +       d_force_p d_force_n d_tap_p d_tap_n]
-+      [a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_ready a_cal a_rst1 a_rst2 a_hold
++      [a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_ready a_cal a_rst1 a_rst2 a_hold
 +       a_force_p a_force_n a_tap_p a_tap_n] rs_drive
 .model rs_drive dac_bridge (out_low=0 out_high=1.8 t_rise=0.5n t_fall=0.5n)
 
@@ -57,6 +57,7 @@ xb1  a_trim1   VSS VSS VDD VDD TRIM1   sky130_fd_sc_hd__buf_2
 xb2  a_trim2   VSS VSS VDD VDD TRIM2   sky130_fd_sc_hd__buf_2
 xb3  a_trim3   VSS VSS VDD VDD TRIM3   sky130_fd_sc_hd__buf_2
 xb4  a_trim4   VSS VSS VDD VDD TRIM4   sky130_fd_sc_hd__buf_2
+xb14 a_trim5   VSS VSS VDD VDD TRIM5   sky130_fd_sc_hd__buf_2
 xb5  a_ready   VSS VSS VDD VDD READY   sky130_fd_sc_hd__buf_2
 xb6  a_cal     VSS VSS VDD VDD cal     sky130_fd_sc_hd__buf_2
 xb7  a_rst1    VSS VSS VDD VDD rst1    sky130_fd_sc_hd__buf_2
@@ -82,5 +83,6 @@ cw_trim1 TRIM1 VSS 40f
 cw_trim2 TRIM2 VSS 40f
 cw_trim3 TRIM3 VSS 40f
 cw_trim4 TRIM4 VSS 40f
+cw_trim5 TRIM5 VSS 40f
 
 .ends rudder_sigma

@@ -45,7 +45,7 @@ def sndr_db(record, signal_bin, fs=FS, band=BAND):
     x = check_record(record)
     n = x.size
     band_bins = int(np.floor(band / fs * n))
-    if not DC_BINS <= signal_bin - SIGNAL_BINS and signal_bin + SIGNAL_BINS <= band_bins:
+    if not (DC_BINS <= signal_bin - SIGNAL_BINS and signal_bin + SIGNAL_BINS <= band_bins):
         raise RecordError(f"signal bin {signal_bin} not inside the band of {band_bins} bins")
 
     power = power_spectrum(x)

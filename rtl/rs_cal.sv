@@ -3,12 +3,13 @@
 // ============================================================================
 
 module rs_cal #(
-  parameter int unsigned INTEGRATE = 3    // forced periods in each trial
+  parameter int unsigned PRECHARGE = 2,   // reset periods with the DAC forced
+  parameter int unsigned INTEGRATE = 3    // forced periods integrated
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,                 // middle comparator, sampled on clk rise
-  output logic [4:0] trim,
+  output logic [5:0] trim,                // bank code in half steps
   output logic       ready,
   output logic       cal,                 // input disconnected
   output logic       rst1,                // int1 reset
@@ -24,18 +25,21 @@ module rs_cal #(
   // State
   // --------------------------------------------------------------------------
 
-  localparam logic [2:0] RESET           = 3'd0;
-  localparam logic [2:0] INTEGRATE_PHASE = 3'd1;
-  localparam logic [2:0] DECIDE          = 3'd2;
-  localparam logic [2:0] RELEASE         = 3'd3;
-  localparam logic [2:0] RUN             = 3'd4;
+  typedef enum logic [2:0] {
+    PRECHARGE_PHASE = 3'd0,
+    INTEGRATE_PHASE = 3'd1,
+    DECIDE          = 3'd2,
+    RELEASE         = 3'd3,
+    RUN             = 3'd4
+  } phase_t;
 
-  logic [2:0] phase,         phase_next;
-  logic       negative,      negative_next;   // second search, -3 units against +cal
+  phase_t     phase,         phase_next;
+  logic       negative,      negative_next;   // second search, -3 units
   logic [2:0] bit_index,     bit_index_next;
   logic [1:0] period,        period_next;
   logic [4:0] code,          code_next;
   logic [4:0] code_positive, code_positive_next;
+  logic [5:0] trim_next;
 
   // --------------------------------------------------------------------------
   // Search
@@ -44,14 +48,13 @@ module rs_cal #(
   logic [4:0] trial;
   logic       keep;
   logic [4:0] result;
-  logic [5:0] code_sum;
 
-  // The positive search drives v1 negative, so a fast trial reads below the
-  // -cal tap; the negative search mirrors it.
-  assign trial    = code | (5'd1 << bit_index);
-  assign keep     = negative ? cmp : ~cmp;
-  assign result   = keep ? trial : code;
-  assign code_sum = {1'b0, code_positive} + {1'b0, result} + 6'd1;
+  // The positive search drives v1 negative, so a trial with too little
+  // capacitance reads below the -cal tap and keeps its bit; the negative
+  // search mirrors it.
+  assign trial  = code | (5'd1 << bit_index);
+  assign keep   = negative ? cmp : ~cmp;
+  assign result = keep ? trial : code;
 
   always_comb begin
     phase_next         = phase;
@@ -60,33 +63,40 @@ module rs_cal #(
     period_next        = period;
     code_next          = code;
     code_positive_next = code_positive;
-    case (phase)
-      RESET: begin
-        phase_next  = INTEGRATE_PHASE;
-        period_next = 2'd0;
+    unique case (phase)
+      PRECHARGE_PHASE: begin
+        period_next = period + 2'd1;
+        if (period == 2'(PRECHARGE - 1)) begin
+          phase_next  = INTEGRATE_PHASE;
+          period_next = 2'd0;
+        end
       end
 
       INTEGRATE_PHASE: begin
         period_next = period + 2'd1;
-        if (period == 2'(INTEGRATE - 1)) phase_next = DECIDE;
+        if (period == 2'(INTEGRATE - 1)) begin
+          phase_next  = DECIDE;
+          period_next = 2'd0;
+        end
       end
 
       DECIDE: begin
+        phase_next = PRECHARGE_PHASE;
         if (bit_index != 3'd0) begin
           code_next      = result;
           bit_index_next = bit_index - 3'd1;
-          phase_next     = RESET;
         end else if (!negative) begin
           code_positive_next = result;
           code_next          = 5'd0;
           negative_next      = 1'b1;
           bit_index_next     = 3'd4;
-          phase_next         = RESET;
         end else begin
-          code_next  = code_sum[5:1];
+          code_next  = result;
           phase_next = RELEASE;
         end
       end
+
+      RELEASE: phase_next = RUN;
 
       default: phase_next = RUN;
     endcase
@@ -99,23 +109,35 @@ module rs_cal #(
   // Outputs are registered from the next state, so the switches never see a
   // decode glitch. The tap select and the holds stay asserted through
   // DECIDE, whose strobe still compares against the calibration tap.
-  logic       searching;
-  logic       forcing;
-  logic [4:0] trim_next;
+  logic searching;
+  logic forcing;
+  logic loaded;
 
-  assign searching = phase_next == RESET || phase_next == INTEGRATE_PHASE || phase_next == DECIDE;
-  assign forcing   = phase_next == RESET || phase_next == INTEGRATE_PHASE;
-  assign trim_next = searching ? (code_next | (5'd1 << bit_index_next)) : code_next;
+  assign searching = phase_next == PRECHARGE_PHASE || phase_next == INTEGRATE_PHASE
+                  || phase_next == DECIDE;
+  assign forcing   = phase_next == PRECHARGE_PHASE || phase_next == INTEGRATE_PHASE;
+  assign loaded    = phase_next == RELEASE || phase_next == RUN;
+
+  // The six-bit sum of both codes is their mean in half steps, so it is
+  // loaded without a second rounding.
+  always_comb begin
+    if (loaded)
+      trim_next = {1'b0, code_positive_next} + {1'b0, code_next};
+    else if (phase_next == PRECHARGE_PHASE)
+      trim_next = {code_next | (5'd1 << bit_index_next), 1'b0};
+    else
+      trim_next = trim;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase         <= RESET;
+      phase         <= PRECHARGE_PHASE;
       negative      <= 1'b0;
       bit_index     <= 3'd4;
       period        <= 2'd0;
       code          <= 5'd0;
       code_positive <= 5'd0;
-      trim          <= 5'd16;
+      trim          <= 6'd32;
       ready         <= 1'b0;
       cal           <= 1'b1;
       rst1          <= 1'b1;
@@ -135,7 +157,7 @@ module rs_cal #(
       trim          <= trim_next;
       ready         <= phase_next == RUN;
       cal           <= searching;
-      rst1          <= phase_next == RESET || phase_next == RELEASE;
+      rst1          <= phase_next == PRECHARGE_PHASE || phase_next == RELEASE;
       rst2          <= phase_next != RUN;
       hold          <= phase_next != RUN;
       force_p       <= forcing && !negative_next;

@@ -6,7 +6,7 @@
 // vector and one output vector, each bit in a fixed place.
 module rs_cal_cosim (
   input  logic [2:0]  din,                // clk, rst_n, cmp
-  output logic [13:0] dout                // trim[4:0], ready, cal, rst1, rst2,
+  output logic [14:0] dout                // trim[5:0], ready, cal, rst1, rst2,
                                           // hold, force_p, force_n, tap_p, tap_n
 );
 
@@ -14,7 +14,7 @@ module rs_cal_cosim (
     .clk     (din[2]),
     .rst_n   (din[1]),
     .cmp     (din[0]),
-    .trim    (dout[13:9]),
+    .trim    (dout[14:9]),
     .ready   (dout[8]),
     .cal     (dout[7]),
     .rst1    (dout[6]),
