@@ -41,7 +41,7 @@ def run(name, deck, minutes=30):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FATAL.search(line)
-           and "warning" not in line.lower()]
+           and "warning" not in line.lower() and not FIGURE.match(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: {(bad or ['exit %d' % done.returncode])[0]}")
     figures = {}

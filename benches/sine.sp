@@ -6,7 +6,7 @@ rudder-sigma whole circuit, -6 dBFS sine in bin 5 of 1024
 * and the last 1024 of the record are scored by sine_post.py. The clock is a
 * seeded 20 ps rms jittered table from make_clock.py.
 
-.option num_threads=1 method=gear
+.option num_threads=1 method=trap bypass=1 trtol=10
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"

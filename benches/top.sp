@@ -6,7 +6,7 @@ rudder-sigma whole circuit: power-up, calibration and three DC inputs
 * input steps through -0.6, 0 and +0.45 FS, 160 cycles each; top_post.py
 * scores the mean of the last 128 cycles of each step.
 
-.option num_threads=1 method=gear
+.option num_threads=1 method=trap bypass=1 trtol=10
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"

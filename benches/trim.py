@@ -14,9 +14,10 @@ import ngspice_run as ng  # noqa: E402
 
 TS = 312.5e-9
 RELEASE = 2e-6
-STOP = RELEASE + 60 * TS
-TAU1 = 40e3 * 14.0e-12            # nominal Rin * C1
-TAU2 = 160e3 * 7.0e-12            # nominal R2 * C2
+STOP = RELEASE + 66 * TS
+TAU1 = 38.0e3 * 14.0e-12          # nominal Rin * C1
+TAU2 = 160e3 * 11.0e-12           # nominal R2 * C2
+TRIM_BITS = 6
 FREQUENCY = 10e3
 
 
@@ -24,7 +25,9 @@ def calibration_deck(root):
     return "\n".join([
         "rudder-sigma calibration",
         *ng.header_lines(),
-        ".option num_threads=1 method=gear",
+        f".include {root}/ip/quantizer.spice",
+        f".include {root}/ip/rudder_sigma.spice",
+        ".option num_threads=1 method=trap bypass=1 trtol=10",
         f'.model rs_cal_logic d_cosim simulation="{root}/build/cosim/rs_cal_cosim.so"',
         "vdd  vdd   0 pwl(0 0 0.5u {vdd})",
         "vcm  vcm   0 {vcm}",
@@ -37,9 +40,9 @@ def calibration_deck(root):
         "rinp vcm   vinp 50",
         "rinn vcm   vinn 50",
         "x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn",
-        "+  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 ready rudder_sigma",
+        "+  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 ready rudder_sigma",
         ".control",
-        "save v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+        "save v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"
         " v(x1.v1p) v(x1.v1n) v(x1.yp) v(x1.yn) v(vcm)",
         f"tran 1n {STOP} 0 10n",
         "let half = {vdd}/2",
@@ -51,7 +54,9 @@ def calibration_deck(root):
         f"meas tran b2 find v(trim2) at={STOP}",
         f"meas tran b3 find v(trim3) at={STOP}",
         f"meas tran b4 find v(trim4) at={STOP}",
-        "let code = (b0>half) + 2*(b1>half) + 4*(b2>half) + 8*(b3>half) + 16*(b4>half)",
+        f"meas tran b5 find v(trim5) at={STOP}",
+        "let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)"
+        " + 16*(b4 gt half) + 32*(b5 gt half)",
         'echo "code = $&code"',
         f"meas tran v1p_max max v(x1.v1p) from={RELEASE} to=t_ready",
         f"meas tran v1p_min min v(x1.v1p) from={RELEASE} to=t_ready",
@@ -79,8 +84,8 @@ def gain_deck(code):
         "vcm  vcm   0 {vcm}",
         "vrp  vrefp 0 {vrefp}",
         "vrn  vrefn 0 {vrefn}",
-        "ib1  ib1   0 5u",
-        "ib2  ib2   0 5u",
+        "iib1 ib1   0 5u",
+        "iib2 ib2   0 5u",
         "vzero lo   0 0",
         "vone  hi   0 {vdd}",
         "vinp sp   0 dc {vcm} ac 0.5",
@@ -88,9 +93,10 @@ def gain_deck(code):
         "rinp sp   vinp 50",
         "rinn sn   vinn 50",
         "* bits of the loaded code",
-        *[f"vb{j} trim{j} 0 {'{vdd}' if code >> j & 1 else 0}" for j in range(5)],
-        "xint1 vdd 0 ib1 vcm vinp vinn sump sumn v1p v1n lo lo trim0 trim1 trim2 trim3 trim4 int1",
-        "xint2 vdd 0 ib2 vcm v1p v1n v2p v2n lo trim0 trim1 trim2 trim3 trim4 int2",
+        *[f"vb{j} trim{j} 0 {'{vdd}' if code >> j & 1 else 0}" for j in range(TRIM_BITS)],
+        "xint1 vdd 0 ib1 vcm vinp vinn sump sumn v1p v1n lo lo trim0 trim1 trim2 trim3 trim4 trim5 int1",
+        "* resonator far end at VCM, so int1 is taken alone",
+        "xint2 vdd 0 ib2 vcm v1p v1n v2p v2n vcm vcm lo trim0 trim1 trim2 trim3 trim4 trim5 int2",
         "* DAC held at +1 unit, its drivers are AC ground",
         "xdac vdd 0 vrefp vrefn hi hi hi hi lo lo lo lo lo lo lo hi hi hi lo lo sump sumn dac",
         "* adder sampling capacitors as loads",

@@ -2,17 +2,23 @@
 # loop.py                      loop coefficients and the ideal modulator
 # ============================================================================
 # Signals are in units of full scale (0.9 V differential). The DAC current
-# reaches int1 through 280 kOhm lines of about 3 pF, netlisted as eight kit
-# pieces, so the line is modelled the same way here.
+# reaches int1 through 280 kOhm lines of about 3.5 pF, netlisted as eight kit
+# pieces, so the line is modelled the same way here. A resonator from int2
+# back into int1 moves the loop's zeros off DC.
 
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import minimize
 
 TS = 1 / 3.2e6
-DAC_TAU = 280e3 * 3.0e-12          # one element's line R*C
+DAC_TAU = 280e3 * 3.5e-12          # one element's line R*C
 DAC_SECTIONS = 8
-DAC_DELAY = 0.5 * TS + 3e-9        # strobe at mid-period plus latch and driver
+DAC_DELAY = 0.5 * TS + 10e-9       # strobe at mid-period plus latch and driver
+INPUT_GAIN = 40.0 / 38.0           # 38.0 kOhm inputs against the 40 kOhm DAC unit
+
+# minimax fit over the line's corner RC, the lags and +/-5 % trim
+COEFFICIENTS = (0.55, 0.14, 1.26)  # c1*k1, c2*k1*k2, alpha
+RESONATOR = 0.0058                 # g = (w0*Ts)^2
 LEVELS = 7                         # thermometer elements
 NTF_MAX_GAIN = 2.4                 # 2.5 allowed, kept with margin
 
@@ -24,9 +30,10 @@ NTF2_DEN = np.array([1.0, -1.4, 0.8])
 # Continuous-time loop
 # ----------------------------------------------------------------------------
 
-def loop_matrices(sections=DAC_SECTIONS, tau=DAC_TAU):
+def loop_matrices(sections=DAC_SECTIONS, tau=DAC_TAU, resonator=0.0):
     """States: line nodes, w1 = v1/k1, w2 = v2/(k1*k2). Inputs: the DAC
-    level into the line (b) and the input u straight into w1 (c)."""
+    level into the line (b) and the input u straight into w1 (c). The
+    resonator takes g*w2 out of w1."""
     n = max(sections - 1, 0)
     size = n + 2
     a = np.zeros((size, size))
@@ -44,8 +51,9 @@ def loop_matrices(sections=DAC_SECTIONS, tau=DAC_TAU):
     else:
         b[n] = 1 / TS
     a[n + 1, n] = 1 / TS
+    a[n, n + 1] = -resonator / TS
     c = np.zeros(size)
-    c[n] = 1 / TS
+    c[n] = INPUT_GAIN / TS
     return a, b, c
 
 
@@ -135,11 +143,12 @@ def quantize(y):
     return np.clip(level, -LEVELS, LEVELS) / LEVELS
 
 
-def simulate(u, coefficients, beta=1.0, delay=DAC_DELAY, sections=DAC_SECTIONS):
+def simulate(u, coefficients=COEFFICIENTS, beta=1.0, delay=DAC_DELAY, sections=DAC_SECTIONS,
+             resonator=RESONATOR, tau=DAC_TAU):
     """Output codes (in full scale) for input samples u, one per period, held
     over each period."""
     c1k1, c2k1k2, alpha = coefficients
-    a, b, c = loop_matrices(sections)
+    a, b, c = loop_matrices(sections, tau, resonator)
     inputs = np.column_stack([-b, c])
     early = step_matrices(a, inputs, delay)
     late = step_matrices(a, inputs, TS - delay)

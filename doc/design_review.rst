@@ -1,0 +1,133 @@
+=============================
+rudder-sigma design review
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading the specification and the plan alone, in four passes and a later reading of the revised plan. Each finding below was shown with a concrete failing case and was fixed in the plan before the blocks were sized. The following table gives each finding with its severity, its fix and the test or run that covers it. A test marked *waits* belongs to a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Differential-difference preamplifiers steer fully beyond about 0.3 V, so the outer thresholds decide on tail mismatch.
+     - Serious
+     - Comparators sample their tap on input capacitors in phi1 with the preamplifier auto-zeroed; the adder works at half scale.
+     - Quantizer threshold ramp at ss_cold and ff_cold, own row ``quantizer_threshold`` (0.1 unit), calibration taps included.
+   * - R2
+     - A bank of 0.77 to 1.43 puts 1.10 of nominal at mid code and misses slow-hot and fast-cold.
+     - Serious
+     - Taps target nominal RC; banks span 0.72 to 1.42; C2 is built from C1's unit cell.
+     - Trim bench prints the code at every corner with ``rc1_trim`` and ``rc2_trim``.
+   * - R3
+     - int2 at 2 MHz and 40 dB reads 6 to 16% slow, and it takes int1's code.
+     - Serious
+     - int2 with GBW of at least 20 MHz and 60 dB loaded.
+     - ``rc2_trim`` at every corner; the ota2 bench.
+   * - R4
+     - A Hann window on 1024 samples reads 74 to 78 dB for an ideal loop.
+     - Serious
+     - Hann-squared window, signal in 3 bins each side, tone in bin 5, DC dropped.
+     - pytest: ideal-loop records of 1024 samples against the long-record SQNR, known tones, out-of-band tones that must fail.
+   * - R5
+     - Two forced full-scale cycles need a tap beyond the ladder.
+     - Serious
+     - Calibration taps on their own ladder nodes; three periods of 3/7 FS (R12).
+     - Trim bench swing printout (int1 within 0.45 V, adder within 0.25 V per side).
+   * - R6
+     - Holds and tap released before the strobe keep every bit.
+     - Serious
+     - Sample on the edge that ends integrate; tap select and holds asserted through the strobe.
+     - Logic bench (*waits*); trim at tt within one step of nominal.
+   * - R7
+     - Offsets dominate the trim error with one search.
+     - Serious
+     - Two searches of opposite polarity, their sum loaded; auto-zeroed comparators.
+     - ``rc1_trim`` and ``rc2_trim`` with 5 mismatch samples at every corner.
+   * - R8
+     - An input step overloads the loop, and a model without limits runs away.
+     - Serious
+     - Model clips at block limits and starts from the released state.
+     - ``model_agreement`` (*waits*: model bench).
+   * - R9
+     - DAC elements at 0.05% miss -85 dBc on about half of all dies.
+     - Serious
+     - Elements of 5.73 um by 4.9 mm, eight series pieces each.
+     - Model Monte Carlo of the spur (*waits*: model).
+   * - R10
+     - The whole-circuit runs exceed the 30-minute aim.
+     - Minor
+     - Sine row first; faults aim at block benches; CPU per cycle recorded.
+     - CPU per cycle of the 20-cycle top run in the README.
+   * - R11
+     - The DAC lines delay the current by RC/6, and one kit instance per element hides it.
+     - Serious
+     - Eight series kit pieces per element; the model carries the same eight-section line.
+     - Whole-circuit sine and top runs with the eight-piece DAC; model line (*waits* for the corner fit).
+   * - R12
+     - One forced period measures OTA1's lag as RC error.
+     - Serious
+     - Three periods of 3/7 FS; taps from int1's simulated typical response.
+     - ``rc1_trim`` and ``rc2_trim`` at every corner.
+   * - R13
+     - No bench applies -3 dBFS, so an overload inside the input range passes every row.
+     - Serious
+     - The model bench runs -3 dBFS from reset and from the release state and fails if the loop is not bounded.
+     - Model bench (*waits*).
+   * - R14
+     - Phase margin passes in conversion and fails in reset.
+     - Serious
+     - Stability bench measures conversion and reset at codes 0 and 62; each row is the worst.
+     - ``pm_int1_*`` and ``pm_int2_*`` at every corner.
+   * - R15
+     - The untrimmed line RC spread pushes the out-of-band gain above 3 at ss_hot.
+     - Serious
+     - Resonator and a minimax fit over the spread.
+     - Model bench out-of-band gain per corner (*waits*).
+   * - R16
+     - One precharge period leaves the lines at 73% at ss_hot.
+     - Serious
+     - Force applied two periods ahead; six cycles a trial.
+     - ``rc1_trim`` at ss_hot and ff_cold with mismatch samples.
+   * - R17
+     - The mean of two rounded five-bit codes can be a whole step off.
+     - Serious
+     - Half-step unit in each bank; the six-bit sum is loaded.
+     - Logic bench over all code pairs (*waits*).
+   * - R18
+     - The noise table did not follow from the loop.
+     - Minor
+     - Quantization noise taken from the loop model with the resonator.
+     - ``sndr`` and ``sndr_typical`` (*waits*).
+   * - R19
+     - The drawn 5.73 um resistor has a coefficient of 3.7%, not 3.55%.
+     - Minor
+     - None in the element; the Monte Carlo prints the yield at 0.022% too.
+     - DAC Monte Carlo (*waits*).
+   * - R20
+     - The minimax fit left out OTA1's lag.
+     - Serious
+     - Lag and a 10 to 20 ns latch included in the fit.
+     - Model bench out-of-band gain with the ota1 lag of the corner (*waits*).
+   * - R21
+     - The resonator makes the DC gain 0.95.
+     - Serious
+     - Input resistors of 38.0 kOhm.
+     - ``dc_transfer`` at every corner.
+   * - R22
+     - int2 swings 0.4 V per side at -3 dBFS.
+     - Serious
+     - c2 and C2 scaled together; Rg scaled to hold w0.
+     - Trim bench swing printout; model -3 dBFS run (*waits*).
+   * - R23
+     - The resonator doubles the cost of beta error.
+     - Minor
+     - beta from the adder's retained feedback charge, so it is unity but for the OTA's leak.
+     - Adder charge-transfer bench (``adder_check``).

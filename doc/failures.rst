@@ -1,0 +1,35 @@
+=======================
+rudder-sigma failures
+=======================
+
+Each design failure met so far is noted here with its cause and its fix.
+
+1. Junction areas read as zero
+==============================
+
+The bias, clock generator, DAC and ladder netlists gave ``ad=0.232p`` and ``pd=2.18u``. The kit sets ``.option scale=1.0u``, which scales these values again, so every junction in those blocks vanished (an nfet of w=4 read 1.55 fF of drain capacitance against 2.80 fF). The values are now plain µm² and µm.
+
+2. Out-of-band tones scored as signal
+=====================================
+
+``spectrum.sndr_db`` tested the signal bin with ``not A and B``, which Python reads as ``(not A) and B``, so a tone above the band passed the check. The condition is now parenthesized, and pytest cases with tones below and above the band must fail.
+
+3. int1 latched with its output near VSS in reset at ss_cold
+============================================================
+
+In reset the feedback factor is near one, and at ss_cold the first stage had a second operating point in which the input pair was cut off and leakage of the loads held both first-stage outputs high. Two small sinks (nfet w=4 l=4, 1.25 µA) on the first-stage outputs remove that state.
+
+4. int2's bank could not be 11 pF in the shared unit
+====================================================
+
+With C2 built from int1's MIM unit and every binary weight a whole number of units, C2 could only be 7.0 or 14.0 pF, not the 11 pF of the first sizing. C2 now equals C1 (14.0 pF, the same bank), and the adder weight c2 and the resonator resistors were refitted to the same loop coefficients: c2 = 1.80 for c2·k1·k2 = 0.14, and Rg = 537 kΩ for (ω0·Ts)² = 0.0058. int2 then swings 0.70 of the output code, below the 0.78 of the first sizing.
+
+5. A folded cascode alone could not reach 60 dB into the resonator
+==================================================================
+
+int2 drives the 537 kΩ resonator pair as well as its own feedback network. A single folded-cascode stage within 60 µA would need about 1.45 mS of input gm for 60 dB there. int2's OTA is a folded-cascode stage followed by a common-source stage with Miller compensation, which reaches 84 dB.
+
+6. ngspice log lines with figure names read as errors
+=====================================================
+
+The bench runner treated any log line holding the word "error" as a failed simulation, so a figure such as ``rc2_error_pct = 0.75`` voided the run. Lines of the form ``name = number`` are now read only as figures.

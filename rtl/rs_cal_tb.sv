@@ -1,0 +1,107 @@
+// ============================================================================
+// rs_cal_tb.sv                 self-checking bench of the trim search
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module rs_cal_tb;
+
+  localparam real PERIOD = 312.5;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       cmp = 1'b0;
+  logic [5:0] trim;
+  logic       ready, cal, rst1, rst2, hold, force_p, force_n, tap_p, tap_n;
+
+  rs_cal dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // --------------------------------------------------------------------------
+  // Integrator and comparator model
+  // --------------------------------------------------------------------------
+  // Each search keeps a bit while the trial bank is below its target: the
+  // positive search reads cmp low then, the negative one high. The middle
+  // comparator strobes on the falling edge, half a cycle after the adder has
+  // sampled, so the model decides at that edge from what the logic drives
+  // there, and the logic reads it on the next rising edge.
+
+  int unsigned target_positive;
+  int unsigned target_negative;
+  int unsigned failures = 0;
+  int unsigned strobes_read = 0;
+
+  always @(negedge clk) begin
+    if (rst_n && !ready && cal && !force_p && !force_n) begin
+      strobes_read++;
+      if (!(hold && rst2 && cal && (tap_p ^ tap_n))) begin
+        $display("FAIL: tap or holds released at a read strobe (t=%0t)", $time);
+        failures++;
+      end
+      if (tap_n) cmp <= !(trim[5:1] < target_positive);
+      else       cmp <= (trim[5:1] < target_negative);
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Checks
+  // --------------------------------------------------------------------------
+
+  task automatic search(input int unsigned positive, input int unsigned negative);
+    int unsigned cycles;
+    int unsigned expected_positive;
+    int unsigned expected_negative;
+
+    target_positive = positive;
+    target_negative = negative;
+    strobes_read = 0;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b1;
+
+    cycles = 0;
+    while (!ready && cycles < 120) begin
+      @(posedge clk);
+      cycles++;
+      if (cal && rst1 && (force_p == force_n)) begin
+        $display("FAIL: int1 reset without a DAC force (t=%0t)", $time);
+        failures++;
+      end
+    end
+
+    // a five-bit search keeps a bit while the trial stays below the target,
+    // so it ends one below the target, within 0 to 31
+    expected_positive = positive == 0 ? 0 : (positive > 32 ? 31 : positive - 1);
+    expected_negative = negative == 0 ? 0 : (negative > 32 ? 31 : negative - 1);
+    if (!ready || cycles > 100) begin
+      $display("FAIL: READY after %0d cycles", cycles);
+      failures++;
+    end
+    if (trim != 6'(expected_positive + expected_negative)) begin
+      $display("FAIL: targets %0d and %0d loaded %0d, expected %0d",
+               positive, negative, trim, expected_positive + expected_negative);
+      failures++;
+    end
+    if (strobes_read != 10) begin
+      $display("FAIL: %0d strobes read, expected 10", strobes_read);
+      failures++;
+    end
+    repeat (3) @(posedge clk);
+    if (cal || rst1 || rst2 || hold || force_p || force_n || tap_p || tap_n) begin
+      $display("FAIL: control still asserted after READY");
+      failures++;
+    end
+  endtask
+
+  initial begin
+    // every pair of codes, odd sums included, and targets past the range
+    for (int p = 0; p <= 33; p++)
+      for (int n = 0; n <= 33; n++)
+        search(p, n);
+    $display("cases = %0d", 34 * 34);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
