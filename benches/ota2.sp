@@ -48,9 +48,10 @@ cadp   v2p   vcm  0.3p
 cadn   v2n   vcm  0.3p
 
 .control
-* C2nom is 177.14 units of 75.645 fF, the typical 6 um MIM square
+* C2nom is 177.14 units of 79.1 fF, the 6.14 um MIM square; the time
+* constant is held against 160 kOhm times C2nom, the loop's nominal
 let r2nom = 160e3
-let c2nom = 13.40e-12
+let c2nom = 14.0e-12
 
 save v(v2p) v(v2n) v(v1p) v(v1n) v(vcm) xdut.xcore.s2p xdut.xcore.s2n i(vdd)
 op

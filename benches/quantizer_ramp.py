@@ -18,7 +18,7 @@ import ngspice_run as ng  # noqa: E402
 
 TS = 312.5e-9
 UNIT = 0.9 / 14                   # 64.29 mV differential at the adder
-CAL_TAP = 2 * 0.1575 / UNIT       # calibration taps, 4.90 units
+CAL_TAP = 2 * 0.1545 / UNIT       # calibration taps, 4.81 units
 HALF_WIDTH = 0.25                 # window each side of a threshold, units
 STEPS = 40                        # levels a window
 LEAD = 4                          # idle cycles before the first window

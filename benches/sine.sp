@@ -6,7 +6,7 @@ rudder-sigma whole circuit, -6 dBFS sine in bin 5 of 1024
 * and the last 1024 of the record are scored by sine_post.py. The clock is a
 * seeded 20 ps rms jittered table from make_clock.py.
 
-.option num_threads=1 method=trap bypass=1 trtol=10
+.option num_threads=1 method=trap bypass=1 klu
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"
@@ -44,10 +44,16 @@ rinn sn    vinn 50
 x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn
 +  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 ready rudder_sigma
 
+.csparam supply = {vdd}
+
 .control
+* XSPICE cuts trtol to 1 with the logic in the deck; the default of 7
+* halves the CPU time of the long runs.
+set xtrtol=7
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 78.125n 352u 0 20n
-meas tran t_ready when v(ready)=0.9 rise=1
+let half = supply/2
+meas tran t_ready when v(ready)=half rise=1
 let cycles = (t_ready - 2u)/312.5n
 echo "cal_cycles = $&cycles"
 linearize v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -6,7 +6,7 @@ rudder-sigma whole circuit: power-up, calibration and three DC inputs
 * input steps through -0.6, 0 and +0.45 FS, 160 cycles each; top_post.py
 * scores the mean of the last 128 cycles of each step.
 
-.option num_threads=1 method=trap bypass=1 trtol=10
+.option num_threads=1 method=trap bypass=1 klu
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"
@@ -44,15 +44,20 @@ rinn sn    vinn 50
 x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn
 +  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 ready rudder_sigma
 
+.csparam supply = {vdd}
+
 .control
+* XSPICE cuts trtol to 1 with the logic in the deck; the default of 7
+* halves the CPU time of the long runs.
+set xtrtol=7
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
 tran 78.125n 170u 0 20n
-let half = {vdd}/2
+let half = supply/2
 meas tran t_ready when v(ready)=half rise=1
 let cycles = (t_ready - 2u)/312.5n
 echo "cal_cycles = $&cycles"
 meas tran i_supply avg i(vdd) from=25u to=170u
-let power = -i_supply*{vdd}*1000
+let power = -i_supply*supply*1000
 echo "power_mw = $&power"
 linearize v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 wrdata codes.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -16,18 +16,18 @@ TS = 312.5e-9
 RELEASE = 2e-6
 STOP = RELEASE + 66 * TS
 TAU1 = 38.0e3 * 14.0e-12          # nominal Rin * C1
-TAU2 = 160e3 * 11.0e-12           # nominal R2 * C2
+TAU2 = 160e3 * 14.0e-12           # nominal R2 * C2
 TRIM_BITS = 6
 FREQUENCY = 10e3
 
 
-def calibration_deck(root):
+def calibration_deck(root, vdd, vcm):
     return "\n".join([
         "rudder-sigma calibration",
         *ng.header_lines(),
         f".include {root}/ip/quantizer.spice",
         f".include {root}/ip/rudder_sigma.spice",
-        ".option num_threads=1 method=trap bypass=1 trtol=10",
+        ".option num_threads=1 method=trap bypass=1 klu",
         f'.model rs_cal_logic d_cosim simulation="{root}/build/cosim/rs_cal_cosim.so"',
         "vdd  vdd   0 pwl(0 0 0.5u {vdd})",
         "vcm  vcm   0 {vcm}",
@@ -42,19 +42,20 @@ def calibration_deck(root):
         "x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn",
         "+  t0 t1 t2 t3 t4 t5 t6 trim0 trim1 trim2 trim3 trim4 trim5 ready rudder_sigma",
         ".control",
+        "set xtrtol=7",
         "save v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"
         " v(x1.v1p) v(x1.v1n) v(x1.yp) v(x1.yn) v(vcm)",
         f"tran 1n {STOP} 0 10n",
-        "let half = {vdd}/2",
+        f"let half = {vdd / 2}",
         "meas tran t_ready when v(ready)=half rise=1",
         f"let cycles = (t_ready - {RELEASE})/{TS}",
         'echo "cal_cycles = $&cycles"',
-        f"meas tran b0 find v(trim0) at={STOP}",
-        f"meas tran b1 find v(trim1) at={STOP}",
-        f"meas tran b2 find v(trim2) at={STOP}",
-        f"meas tran b3 find v(trim3) at={STOP}",
-        f"meas tran b4 find v(trim4) at={STOP}",
-        f"meas tran b5 find v(trim5) at={STOP}",
+        f"meas tran b0 find v(trim0) at={STOP - 20e-9}",
+        f"meas tran b1 find v(trim1) at={STOP - 20e-9}",
+        f"meas tran b2 find v(trim2) at={STOP - 20e-9}",
+        f"meas tran b3 find v(trim3) at={STOP - 20e-9}",
+        f"meas tran b4 find v(trim4) at={STOP - 20e-9}",
+        f"meas tran b5 find v(trim5) at={STOP - 20e-9}",
         "let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)"
         " + 16*(b4 gt half) + 32*(b5 gt half)",
         'echo "code = $&code"',
@@ -66,8 +67,8 @@ def calibration_deck(root):
         f"meas tran yp_min min v(x1.yp) from={RELEASE} to=t_ready",
         f"meas tran yn_max max v(x1.yn) from={RELEASE} to=t_ready",
         f"meas tran yn_min min v(x1.yn) from={RELEASE} to=t_ready",
-        "let int1_swing = max(max(v1p_max - {vcm}, {vcm} - v1p_min), max(v1n_max - {vcm}, {vcm} - v1n_min))",
-        "let adder_swing = max(max(yp_max - {vcm}, {vcm} - yp_min), max(yn_max - {vcm}, {vcm} - yn_min))",
+        f"let int1_swing = max(max(v1p_max - {vcm}, {vcm} - v1p_min), max(v1n_max - {vcm}, {vcm} - v1n_min))",
+        f"let adder_swing = max(max(yp_max - {vcm}, {vcm} - yp_min), max(yn_max - {vcm}, {vcm} - yn_min))",
         'echo "int1_swing_v = $&int1_swing"',
         'echo "adder_swing_v = $&adder_swing"',
         ".endc",
@@ -88,15 +89,26 @@ def gain_deck(code):
         "iib2 ib2   0 5u",
         "vzero lo   0 0",
         "vone  hi   0 {vdd}",
-        "vinp sp   0 dc {vcm} ac 0.5",
-        "vinn sn   0 dc {vcm} ac 0.5 180",
-        "rinp sp   vinp 50",
-        "rinn sn   vinn 50",
+        "* Neither integrator has DC feedback, so a servo through 1e12 H holds",
+        "* each output at VCM; both are open far below 10 kHz.",
+        "vid  vs    vd  dc 0 ac 1",
+        "evp  sp    vcm vs 0  0.5",
+        "evn  sn    vcm vs 0 -0.5",
+        "rinp sp    vinp 50",
+        "rinn sn    vinn 50",
+        "evd  vd0   0   v1n v1p 1",
+        "lvd  vd0   vd  1e12",
+        "cvd  vd    0   1",
+        "eup  u2p   v1p vq 0  0.5",
+        "eun  u2n   v1n vq 0 -0.5",
+        "evq  vq0   0   v2n v2p 1",
+        "lvq  vq0   vq  1e12",
+        "cvq  vq    0   1",
         "* bits of the loaded code",
         *[f"vb{j} trim{j} 0 {'{vdd}' if code >> j & 1 else 0}" for j in range(TRIM_BITS)],
         "xint1 vdd 0 ib1 vcm vinp vinn sump sumn v1p v1n lo lo trim0 trim1 trim2 trim3 trim4 trim5 int1",
         "* resonator far end at VCM, so int1 is taken alone",
-        "xint2 vdd 0 ib2 vcm v1p v1n v2p v2n vcm vcm lo trim0 trim1 trim2 trim3 trim4 trim5 int2",
+        "xint2 vdd 0 ib2 vcm u2p u2n v2p v2n vcm vcm lo trim0 trim1 trim2 trim3 trim4 trim5 int2",
         "* DAC held at +1 unit, its drivers are AC ground",
         "xdac vdd 0 vrefp vrefn hi hi hi hi lo lo lo lo lo lo lo hi hi hi lo lo sump sumn dac",
         "* adder sampling capacitors as loads",
@@ -106,10 +118,10 @@ def gain_deck(code):
         "xc2n v2n vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
         ".control",
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-        "let h1 = abs(v(v1p) - v(v1n))",
-        "let h2 = abs((v(v2p) - v(v2n))/(v(v1p) - v(v1n)))",
-        f"let tau1 = 1/(2*pi*{FREQUENCY}*h1[0])",
-        f"let tau2 = 1/(2*pi*{FREQUENCY}*h2[0])",
+        "let h1 = abs((v(v1p) - v(v1n))/(v(vinp) - v(vinn)))",
+        "let h2 = abs((v(v2p) - v(v2n))/(v(u2p) - v(u2n)))",
+        f"let tau1 = 1/(2*pi*{FREQUENCY}*h1)",
+        f"let tau2 = 1/(2*pi*{FREQUENCY}*h2)",
         'echo "tau1 = $&tau1"',
         'echo "tau2 = $&tau2"',
         ".endc",
@@ -119,7 +131,9 @@ def gain_deck(code):
 
 def main():
     root = Path(__file__).resolve().parent.parent
-    cal = ng.run("calibration", calibration_deck(root))
+    vdd = float(ng.signoff_env("SIGNOFF_VDD"))
+    vcm = float(ng.signoff_env("SIGNOFF_VCM"))
+    cal = ng.run("calibration", calibration_deck(root, vdd, vcm))
     cycles, code, int1_swing, adder_swing = ng.need(
         cal, "cal_cycles", "code", "int1_swing_v", "adder_swing_v")
     gains = ng.run("gains", gain_deck(int(round(code))))

@@ -33,3 +33,18 @@ int2 drives the 537 kΩ resonator pair as well as its own feedback network. A si
 =====================================================
 
 The bench runner treated any log line holding the word "error" as a failed simulation, so a figure such as ``rc2_error_pct = 0.75`` voided the run. Lines of the form ``name = number`` are now read only as figures.
+
+7. The quantizer ramp read a comparator high and then low again
+===============================================================
+
+At ss_cold, comparators 2 and 3 read one ramp step (0.8 mV) high and then low again at their thresholds, and the ramp bench stopped with an error. One step of dither at the threshold is the comparator's resolution, not a fault. The bench now takes the middle of the band between the first level read high and the last read low, and counts half the band in the error.
+
+8. The whole circuit took 11.6 s of CPU a cycle
+===============================================
+
+The first 20-cycle run of the whole circuit took 11.6 s a cycle at tt, which would put the sine run past three hours. XSPICE lowers the truncation tolerance to 1 whenever the deck holds an A device, and the calibration logic is one. Setting ``xtrtol`` back to ngspice's default of 7, with the trapezoidal method and device bypass, brought the same run to about 3.5 to 4.5 s a cycle. The quantizer thresholds moved by at most one ramp step (0.013 unit) under the faster options.
+
+9. The calibration left int1 7% slow and split it from int2
+===========================================================
+
+The first calibration at tt loaded code 18 with taps placed for nominal capacitance, and with taps moved to load the nominal code (26), int1's time constant at 10 kHz read +7.0% and int2's +2.0%. int1's summing node is loaded by Rin, the DAC and the resonator (about 19.5 kΩ together), so against its 12 MHz OTA the integrator's loop gain is only about 20 and its gain reads about 5% low at every in-band frequency. int2 has no such load and reads within 0.6%. In calibration Rin is parked, so the search sees only part of that error. The taps were set from the whole circuit at tt to put int1 on nominal (±154.5 mV per side, code 20), and int2's R2 was raised by 4.9% to 167.8 kΩ so that it is nominal at int1's code. The trim bench then read +0.16% and −0.20% at tt. The spread of OTA1's bandwidth over the corners (9.7 to 15 MHz) stays in the trim budget.

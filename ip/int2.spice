@@ -211,15 +211,18 @@ xi4p   tb4    TRIM4 VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.243
 xi5n   tb5    TRIM5 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xi5p   tb5    TRIM5 VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-* input resistors R2, 4 x 40 kOhm per side
-xr2p0  v1p   r2p1  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2p1  r2p1  r2p2  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2p2  r2p2  r2p3  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2p3  r2p3  s2p   VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2n0  v1n   r2n1  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2n1  r2n1  r2n2  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2n2  r2n2  r2n3  VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xr2n3  r2n3  s2n   VSS  sky130_fd_pr__res_high_po w=1.41 l=172.5
+* input resistors R2, 4 x 41.95 kOhm per side. int1 reads 4.9 % slower than
+* int2 at 10 kHz (its summing node is loaded by Rin, the DAC and Rg against
+* a 12 MHz OTA), and int2 takes int1's code, so R2 is 4.9 % above 160 kOhm
+* to keep int2's time constant nominal at that code.
+xr2p0  v1p   r2p1  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2p1  r2p1  r2p2  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2p2  r2p2  r2p3  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2p3  r2p3  s2p   VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2n0  v1n   r2n1  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2n1  r2n1  r2n2  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2n2  r2n2  r2n3  VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
+xr2n3  r2n3  s2n   VSS  sky130_fd_pr__res_high_po w=1.41 l=180.9
 
 * OTA
 xota   VDD VSS ib VCM s2p s2n outp outn v2p v2n int2_ota
