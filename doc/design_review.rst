@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - A bank of 0.77 to 1.43 puts 1.10 of nominal at mid code and misses slow-hot and fast-cold.
      - Serious
      - Taps target nominal RC; banks span 0.72 to 1.42; C2 is built from C1's unit cell.
-     - Trim bench prints the code at every corner with ``rc1_trim`` and ``rc2_trim``.
+     - Trim bench prints the code at every corner with ``rc1_trim`` and ``rc2_trim``. At this landing ss_hot reaches code 0, so both rows are open.
    * - R3
      - int2 at 2 MHz and 40 dB reads 6 to 16% slow, and it takes int1's code.
      - Serious
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - Two forced full-scale cycles need a tap beyond the ladder.
      - Serious
      - Calibration taps on their own ladder nodes; three periods of 3/7 FS (R12).
-     - Trim bench swing printout (int1 within 0.45 V, adder within 0.25 V per side).
+     - Trim bench swing printout (int1 within 0.45 V, adder within 0.25 V per side). At this landing the adder peaks at 0.39 V per side at ss_cold in the fastest trials, which stands open.
    * - R6
      - Holds and tap released before the strobe keep every bit.
      - Serious
@@ -130,4 +130,11 @@ The plan was reviewed before design work by reading the specification and the pl
      - The resonator doubles the cost of beta error.
      - Minor
      - beta from the adder's retained feedback charge, so it is unity but for the OTA's leak.
-     - Adder charge-transfer bench (``adder_check``).
+     - Adder charge-transfer bench (``adder_check``), run at tt, ss_cold and ff_cold outside CI: beta 0.9994 to 0.9995.
+
+2. Departures from the plan
+===========================
+
+The adder keeps its feedback charge from cycle to cycle in conversion instead of sampling and re-injecting the error on separate capacitors. Its output is then y[n] = y[n-1] + c1·v1 + c2·v2 − α·D[n-1], which is the plan's noise-coupled sum with β = 1, so β rests on the OTA's leak alone (0.9994 to 0.9995 at three corners) and no ping-pong capacitors or extra clock are needed.
+
+C2 equals C1 (14.0 pF, the same bank) because binary weights in whole units of the shared MIM cell allow no value near 11 pF. c2 (1.82 from 30/33) and Rg (537 kΩ) were refitted to the same loop coefficients, and R2 is 4.9% above 160 kΩ so that int2 is nominal at int1's code. int2's OTA is a folded cascode followed by a common-source stage, since a single folded-cascode stage cannot reach 60 dB into the resonator within its current.

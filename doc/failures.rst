@@ -48,3 +48,8 @@ The first 20-cycle run of the whole circuit took 11.6 s a cycle at tt, which wou
 ===========================================================
 
 The first calibration at tt loaded code 18 with taps placed for nominal capacitance, and with taps moved to load the nominal code (26), int1's time constant at 10 kHz read +7.0% and int2's +2.0%. int1's summing node is loaded by Rin, the DAC and the resonator (about 19.5 kΩ together), so against its 12 MHz OTA the integrator's loop gain is only about 20 and its gain reads about 5% low at every in-band frequency. int2 has no such load and reads within 0.6%. In calibration Rin is parked, so the search sees only part of that error. The taps were set from the whole circuit at tt to put int1 on nominal (±154.5 mV per side, code 20), and int2's R2 was raised by 4.9% to 167.8 kΩ so that it is nominal at int1's code. The trim bench then read +0.16% and −0.20% at tt. The spread of OTA1's bandwidth over the corners (9.7 to 15 MHz) stays in the trim budget.
+
+10. The trim misses at the slow corners (first attempt)
+=======================================================
+
+The CI run with five mismatch samples a corner read rc1_trim from 0.3 to 1.4% at tt and from −1.9 to 1.3% at ff_cold, but 4.3 to 7.4% at ss_cold and 4.1 to 8.8% at ss_hot, with rc2_trim 2.0 to 6.8% there. At ss_hot the search loaded codes 0 to 3, so the bank's lowest code is reached: the taps that put tt on nominal moved every corner down by about five half steps, which the bank's range did not allow for. The slow corners also read slow where the bank was not at its end (ss_cold, codes 5 to 7), so part of the error is a calibration that reads int1 differently at the slow corners than the 10 kHz gain does, most likely OTA1's lower bandwidth there and its settling in the calibration window. Not yet fixed: the bank's fixed part must drop by about six half steps, and the difference between the calibration's view of int1 (Rin parked) and the conversion's (Rin on the summing node) must be removed or budgeted. The rows stay open.
