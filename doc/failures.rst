@@ -53,3 +53,8 @@ The first calibration at tt loaded code 18 with taps placed for nominal capacita
 =======================================================
 
 The CI run with five mismatch samples a corner read rc1_trim from 0.3 to 1.4% at tt and from −1.9 to 1.3% at ff_cold, but 4.3 to 7.4% at ss_cold and 4.1 to 8.8% at ss_hot, with rc2_trim 2.0 to 6.8% there. At ss_hot the search loaded codes 0 to 3, so the bank's lowest code is reached: the taps that put tt on nominal moved every corner down by about five half steps, which the bank's range did not allow for. The slow corners also read slow where the bank was not at its end (ss_cold, codes 5 to 7), so part of the error is a calibration that reads int1 differently at the slow corners than the 10 kHz gain does, most likely OTA1's lower bandwidth there and its settling in the calibration window. Not yet fixed: the bank's fixed part must drop by about six half steps, and the difference between the calibration's view of int1 (Rin parked) and the conversion's (Rin on the summing node) must be removed or budgeted. The rows stay open.
+
+11. The whole circuit overloads on the −6 dBFS sine (first attempt)
+===================================================================
+
+The first whole-circuit sine run at tt (CI run of this landing, 1,126 cycles in 87 minutes) read 25.2 dB SNDR. A quarter of the output codes sit at ±7, and the spectrum is within 10 to 30 dB of the tone from about 100 kHz up, so the loop leaves its linear range with the tone, while the top run's DC inputs (−0.6, 0, +0.45 FS) converted to within 0.18% FS with the output toggling between two adjacent levels. The calibration in the sine run also loaded code 14 against 20 in the trim bench at the same corner. The cause is not found yet. The next runs to make are the loop model with the adder, int2 and resonator as built (c1 = 0.97, c2 = 1.82, α = 1.27 and R2 = 167.8 kΩ) at −6 dBFS, and a short whole-circuit run with a step of 0.5 FS that saves v1, v2 and y, to see which block clips first.

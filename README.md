@@ -24,7 +24,7 @@ The figures below come from the `signoff run` of `.ci/run` on a fresh clone of t
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| sine_sndr, whole circuit | ≥ 78 dB | SINE_TT | | | | SINE_STATUS |
+| sine_sndr, whole circuit | ≥ 78 dB | 25.2 | | | | open |
 | dc_transfer, whole circuit | ≤ 2 % FS | 0.18 | not finished in 60 min | 0.13 | not finished in 60 min | open |
 | cal_cycles, whole circuit | ≤ 100 | 60.1 | not finished in 60 min | 60.1 | not finished in 60 min | open |
 | power, whole circuit | ≤ 1.2 mW | 0.846 | | | | met |
@@ -42,9 +42,13 @@ The figures below come from the `signoff run` of `.ci/run` on a fresh clone of t
 | quantizer_threshold (own row, R1) | ≤ 0.1 unit | | 0.019 | | see the run | met |
 | sndr, sndr_typical, model_agreement | | model not built | | | | open |
 
-The whole circuit takes 5.4 s of CPU a clock cycle at tt and 3.7 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, in the same run, where up to eight simulations shared the machine, so the figures carry that load). The sine run is about 1,130 cycles and the top runs about 540, so a whole CI run takes close to two hours on eight cores, well over the 30-minute aim. The long top runs at ss_cold and ff_cold do not finish within their 60-minute limit there.
+The whole circuit takes 5.4 s of CPU a clock cycle at tt and 3.7 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, in the same run, where up to eight simulations shared the machine, so the figures carry that load). The sine run is about 1,130 cycles and the top runs about 540, so a whole CI run takes about 90 minutes on eight cores (this landing's run), well over the 30-minute aim. The long top runs at ss_cold and ff_cold do not finish within their 60-minute limit there.
 
 The calibration loads code 20 of 62 at tt, 5 to 7 at ss_cold, 0 to 3 at ss_hot and 52 to 56 at ff_cold (trim bench). At the slow corners it leaves both integrators 2 to 9% slow, and ss_hot reaches the bank's lowest code, so the trim rows are open.
+
+The spectrum of that sine run is plotted below (`benches/plot_spectrum.py` on the run's record). The loop converts DC inputs to within 0.18% FS, but with the −6 dBFS tone it swings to the outer levels and the in-band noise floor is high, so sine_sndr is far from its limit and open.
+
+![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
 ## 2. Use
 
