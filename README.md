@@ -39,10 +39,12 @@ The figures below come from the `signoff run` of `.ci/run` on a fresh clone of t
 | int1_offset (stretch), 30 samples | σ ≤ 2 mV | 1.43 | | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 241.9, 0.116, 0 | | | | met |
-| quantizer_threshold (own row, R1) | ≤ 0.1 unit | | 0.019 | | see the run | met |
+| quantizer_threshold (own row, R1) | ≤ 0.1 unit | | 0.019 | | 0.045 (rerun alone, see below) | met |
 | sndr, sndr_typical, model_agreement | | model not built | | | | open |
 
 The whole circuit takes 5.4 s of CPU a clock cycle at tt and 3.7 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, in the same run, where up to eight simulations shared the machine, so the figures carry that load). The sine run is about 1,130 cycles and the top runs about 540, so a whole CI run takes about 90 minutes on eight cores (this landing's run), well over the 30-minute aim. The long top runs at ss_cold and ff_cold do not finish within their 60-minute limit there.
+
+The quantizer ramp at ff_cold did not finish within its first 20-minute limit in that CI run. It was rerun alone at ff_cold with `signoff sim` (17 minutes, 0.045 unit) and its limit is now 45 minutes.
 
 The calibration loads code 20 of 62 at tt, 5 to 7 at ss_cold, 0 to 3 at ss_hot and 52 to 56 at ff_cold (trim bench). At the slow corners it leaves both integrators 2 to 9% slow, and ss_hot reaches the bank's lowest code, so the trim rows are open.
 
