@@ -4,14 +4,12 @@ rudder-sigma whole circuit, -6 dBFS sine in bin 5 of 1024
 * ============================================================================
 * Reset is released at 2 us; calibration ends near 18 us; 32 cycles settle
 * and the last 1024 of the record are scored by sine_post.py. The clock is a
-* seeded 20 ps rms jittered table from make_clock.py.
+* seeded 20 ps rms jittered PWL source from make_clock.py.
 
 .option num_threads=1 method=trap bypass=1 klu
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"
-.model jittered_clock filesource (file="$ROOT/tests/cases/clock_jitter.txt" amploffset=[0]
-+ amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -27,7 +25,7 @@ iib  0 ibias {ibias}
 * Clock, reset and input
 * ----------------------------------------------------------------------------
 
-aclk %v([clks]) jittered_clock
+.include $ROOT/tests/cases/clock_jitter.spice
 rclk clks  clk  50
 vrst rstn  0 pwl(0 0 2u 0 2.001u {vdd})
 
