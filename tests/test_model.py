@@ -1,0 +1,304 @@
+# ============================================================================
+# test_model.py                model bench parsing, loop bounds, agreement
+# ============================================================================
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ngspice_run as ng
+import top_post
+from model import blocks, loop, spectrum
+from model.modulator import LoopError, Modulator
+
+# loaded by path, since benches/ is not a package
+_spec = importlib.util.spec_from_file_location(
+    "loop_model", Path(__file__).resolve().parent.parent / "benches" / "loop_model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+CODE = 20
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return Modulator(blocks.as_built(CODE))
+
+
+# ----------------------------------------------------------------------------
+# Block values from the decks' figures
+# ----------------------------------------------------------------------------
+
+def dac_figures(conductances, tau, vcm=0.9, vrefn=0.45):
+    figures = {}
+    for i, g in enumerate(conductances):
+        figures[f"element{i}_p"] = -2 * (vcm - vrefn) * g
+        figures[f"element{i}_n"] = 2 * (vcm - vrefn) * g
+    y = sum(conductances) * blocks.line_admittance(tau, bench.LINE_FREQUENCY)
+    figures["line_re"], figures["line_im"] = y.real, y.imag
+    return figures
+
+
+def test_dac_values_read_back_elements_and_line():
+    conductances = np.array([3.570, 3.571, 3.569, 3.570, 3.572, 3.568, 3.570]) * 1e-6
+    found, tau = bench.dac_values(dac_figures(conductances, 1.2e-6), 0.9, 0.45)
+    assert found == pytest.approx(conductances, rel=1e-9)
+    assert tau == pytest.approx(1.2e-6, rel=1e-6)
+
+
+def test_dac_values_need_every_element():
+    figures = dac_figures([3.57e-6] * 7, 1e-6)
+    del figures["element4_n"]
+    with pytest.raises(ng.SimulationError):
+        bench.dac_values(figures, 0.9, 0.45)
+
+
+def test_dac_values_refuse_a_dead_element():
+    figures = dac_figures([3.57e-6] * 7, 1e-6)
+    figures["element2_p"] = figures["element2_n"] = 0.0
+    with pytest.raises(ng.SimulationError):
+        bench.dac_values(figures, 0.9, 0.45)
+
+
+def int_figures(c1=13.5e-12, lag=20e-9, tau1=0.532e-6, tau2=2.24e-6, g_in=1 / 38e3,
+                g_res=1 / 537e3, ugb=12e6, noise=13e-6):
+    def put(figures, name, value):
+        figures[f"{name}_re"], figures[f"{name}_im"] = value.real, value.imag
+
+    slow, fast = 2 * math.pi * bench.SLOW, 2 * math.pi * bench.FAST
+    figures = {"f_slow": bench.SLOW, "f_fast": bench.FAST, "noise_v": noise}
+    put(figures, "h1", 1 / (1j * slow * tau1))
+    put(figures, "h2", 1 / (1j * slow * tau2))
+    put(figures, "gin", complex(g_in, 1e-9))
+    put(figures, "gres", complex(g_res, -1e-10))
+    put(figures, "ota", -1j * ugb / bench.FAST)
+    put(figures, "z1_slow", 2 / (1j * slow * c1 * (1 + 1j * slow * lag)))
+    put(figures, "z1_fast", 2 / (1j * fast * c1 * (1 + 1j * fast * lag)))
+    return figures
+
+
+def test_int_values_read_back_the_integrators():
+    values = bench.int_values(int_figures())
+    assert values["c1"] == pytest.approx(13.5e-12, rel=1e-4)
+    assert values["lag1"] == pytest.approx(20e-9, rel=1e-9)
+    assert values["tau1"] == pytest.approx(0.532e-6, rel=1e-9)
+    assert values["tau2"] == pytest.approx(2.24e-6, rel=1e-9)
+    assert values["g_in"] == pytest.approx(1 / 38e3)
+    assert values["g_res"] == pytest.approx(1 / 537e3)
+    assert values["ugb"] == pytest.approx(12e6)
+    assert values["noise"] == 13e-6
+
+
+def test_int_values_check_the_ac_points():
+    figures = int_figures()
+    figures["f_fast"] = 316e3
+    with pytest.raises(ng.SimulationError):
+        bench.int_values(figures)
+
+
+def test_int_values_refuse_a_leading_integrator():
+    with pytest.raises(ng.SimulationError):
+        bench.int_values(int_figures(lag=-5e-9))
+
+
+def test_int_values_refuse_missing_noise():
+    figures = int_figures()
+    del figures["noise_v"]
+    with pytest.raises(ng.SimulationError):
+        bench.int_values(figures)
+
+
+def test_limits_take_the_smaller_side():
+    figures = {"v1_max": 1.77, "v1_min": -1.70, "v2_max": 1.60, "v2_min": -1.74}
+    assert bench.limit_values(figures, "v1", "v2") == [1.70, 1.60]
+
+
+def test_limits_refuse_an_output_stuck_on_one_side():
+    figures = {"v1_max": 1.77, "v1_min": 0.2, "v2_max": 1.60, "v2_min": -1.74}
+    with pytest.raises(ng.SimulationError):
+        bench.limit_values(figures, "v1", "v2")
+
+
+def test_limits_need_both_sides():
+    with pytest.raises(ng.SimulationError):
+        bench.limit_values({"y_max": 1.6}, "y")
+
+
+def test_nominal_code_rounds_to_the_nearest_half_step():
+    unit = blocks.TAU1 / 177.14
+    tau1_at = {c: (128 + 2 * c) * unit for c in (0, 31, 62)}
+    assert blocks.nominal_code(tau1_at) == 25
+    assert blocks.nominal_code({c: t * 1.05 for c, t in tau1_at.items()}) == 20
+
+
+def test_nominal_code_stops_at_the_ends_of_the_bank():
+    tau1_at = {0: 1.1 * blocks.TAU1, 31: 1.6 * blocks.TAU1, 62: 2.1 * blocks.TAU1}
+    assert blocks.nominal_code(tau1_at) == 0
+    tau1_at = {0: 0.4 * blocks.TAU1, 31: 0.6 * blocks.TAU1, 62: 0.8 * blocks.TAU1}
+    assert blocks.nominal_code(tau1_at) == 62
+
+
+def test_line_fit_inverts_the_line():
+    for tau in (0.6e-6, 0.98e-6, 1.5e-6):
+        lag = -np.angle(blocks.line_admittance(tau, 300e3))
+        assert blocks.line_tau(lag, 300e3) == pytest.approx(tau, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+def test_drawn_blocks_give_the_loop_coefficients():
+    k = blocks.coefficients(blocks.as_built(CODE).changed(c1=14.0e-12, tau2=blocks.TAU2))
+    assert k.c1k1 == pytest.approx(0.541, abs=0.001)
+    assert k.c2k1k2 == pytest.approx(0.1415, abs=0.001)
+    assert k.resonator == pytest.approx(loop.RESONATOR, rel=0.01)
+    assert k.input_gain == pytest.approx(loop.INPUT_GAIN)
+    assert k.dc_gain == pytest.approx(1.0, abs=0.001)
+
+
+def test_ntf_matches_the_ideal_loop_without_resonator():
+    model = Modulator(blocks.as_built(CODE).changed(g_res=0.0))
+    k = model.coefficients
+    w = np.linspace(0.05, np.pi, 7)
+    reference = loop.ntf((k.c1k1, k.c2k1k2, k.alpha), loop.sampled_responses(), w)
+    assert np.abs(model.ntf(w)) == pytest.approx(np.abs(reference), rel=1e-6)
+
+
+def test_ideal_blocks_run_as_the_ideal_loop(drawn):
+    k = drawn.coefficients
+    u = loop.coherent_tone(600, 5, 0.5)
+    reference = loop.simulate(u, (k.c1k1, k.c2k1k2, k.alpha), resonator=k.resonator)
+    assert np.array_equal(drawn.run(u).levels, reference)
+
+
+def test_element_weights_set_the_dac_levels():
+    weights = (1.01, 1, 1, 1, 1, 1, 0.99)
+    model = Modulator(blocks.as_built(CODE).changed(weights=weights))
+    assert model.dac_levels[0] == pytest.approx(-1)
+    assert model.dac_levels[-1] == pytest.approx(1)
+    assert model.dac_levels[1] == pytest.approx((2 * 1.01 - 7) / 7)
+
+
+def test_drawn_loop_is_bounded_at_minus_6_dbfs(drawn):
+    run = drawn.run(loop.coherent_tone(4096, 161, 0.5, record=2 ** 15))
+    assert bench.bounded("tone", run) is None
+    assert run.peak_units < 7
+    assert drawn.pole_radius() < 0.9
+    assert 1.5 < drawn.ntf_gain() < 2.5
+
+
+def test_release_state_carries_the_forced_line(drawn):
+    # Line nodes hold the DAC level with its feedback sign. Two periods at -1
+    # unit nearly settle the line after -3 units, and the rest still shows.
+    state = drawn.release_state()
+    nodes = np.arange(1, drawn.charge + 1)
+    settled = (1 - nodes / drawn.sections) / 7
+    assert state.dac == pytest.approx(-1 / 7)
+    assert state.x[:drawn.charge] == pytest.approx(settled, rel=0.05)
+    assert np.all(state.x[:drawn.charge] > settled)
+    assert np.all(state.x[drawn.charge:] == 0)
+
+
+def test_runaway_loop_is_caught():
+    # a fifth of C1 puts the loop's poles outside the unit circle
+    runaway = blocks.as_built(CODE)
+    runaway = runaway.changed(c1=runaway.c1 / 5, v1_limit=1.7, v2_limit=1.7)
+    model = Modulator(runaway)
+    assert model.pole_radius() > 1
+    run = model.run(np.full(2048, 0.1))
+    assert "second half" in bench.bounded("dc", run)
+
+
+def test_runaway_loop_without_limits_is_caught():
+    # the saturated quantizer opens the loop, so the integrators ramp
+    runaway = blocks.as_built(CODE)
+    run = Modulator(runaway.changed(c1=runaway.c1 / 5)).run(np.full(2048, 0.1))
+    assert "still reaches" in bench.bounded("dc", run)
+    assert run.peak_units > 1000
+
+
+def test_non_finite_loop_stops_the_run():
+    runaway = blocks.as_built(CODE)
+    with pytest.raises(LoopError):
+        Modulator(runaway.changed(c1=runaway.c1 / 5)).run(np.full(64, np.nan))
+
+
+def test_noise_and_jitter_are_seeded():
+    model = Modulator(blocks.as_built(CODE).changed(noise=2e-3, jitter=1e-9))
+    u = loop.coherent_tone(512, 5, 0.5)
+    first, second = model.run(u), model.run(u)
+    assert np.array_equal(first.levels, second.levels)
+    assert not np.array_equal(first.levels, Modulator(blocks.as_built(CODE)).run(u).levels)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with a transistor record
+# ----------------------------------------------------------------------------
+
+def record_length():
+    return int(round(top_post.STEPS[-1][0] / top_post.TS)) + top_post.SETTLE + top_post.MEAN + 4
+
+
+def test_model_reads_the_steps_within_a_code():
+    levels = top_post.model_levels(CODE, record_length())
+    for error in top_post.dc_errors(levels):
+        assert abs(error) < 0.5
+
+
+def test_agreement_of_the_model_with_itself_is_zero():
+    levels = top_post.model_levels(CODE, record_length())
+    assert max(top_post.model_errors(levels, CODE)) == 0
+
+
+def test_agreement_reads_a_shifted_step():
+    levels = top_post.model_levels(CODE, record_length())
+    start = int(round(top_post.STEPS[1][0] / top_post.TS)) + top_post.SETTLE
+    shifted = levels.copy()
+    # one period in eight moved up by two levels: 2/8 of a level, 25/7 % FS
+    shifted[start:start + top_post.MEAN:8] += 2
+    errors = top_post.model_errors(shifted, CODE)
+    assert errors[0] == 0 and errors[2] == 0
+    assert errors[1] == pytest.approx(100 * 2 / 8 / 7)
+
+
+def test_agreement_needs_model_levels_in_every_window():
+    levels = top_post.model_levels(CODE, record_length())
+    early = [(5e-6, -0.6)] + top_post.STEPS[1:]
+    with pytest.raises(spectrum.RecordError):
+        top_post.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
+
+
+def test_agreement_refuses_a_short_record():
+    with pytest.raises(spectrum.RecordError):
+        top_post.model_errors(np.zeros(300), CODE)
+
+
+def codes_table(levels, code, vdd=1.8):
+    """A wrdata table of the top bench: four points a period, T0..T6 then
+    TRIM0..TRIM5, each as a (time, value) pair."""
+    rows = []
+    for n, level in enumerate(np.repeat(levels, 4)):
+        up = (int(level) + 7) // 2
+        values = [vdd if i < up else 0.0 for i in range(7)]
+        values += [vdd if code >> j & 1 else 0.0 for j in range(6)]
+        rows.append(" ".join(f"{n * 78.125e-9:.6e} {v:.3f}" for v in values))
+    return "\n".join(rows) + "\n"
+
+
+def test_top_post_prints_the_agreement(tmp_path, monkeypatch, capsys):
+    levels = top_post.model_levels(CODE, record_length())
+    levels[np.isnan(levels)] = 1
+    shifted = levels.copy()
+    start = int(round(top_post.STEPS[2][0] / top_post.TS)) + top_post.SETTLE
+    shifted[start:start + top_post.MEAN:4] -= 2
+    (tmp_path / "codes.txt").write_text(codes_table(shifted, CODE))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    top_post.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["trim_code"]) == CODE
+    assert float(figures["model_error_pct"]) == pytest.approx(100 * 2 / 4 / 7, abs=1e-3)
