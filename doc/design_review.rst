@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - Holds and tap released before the strobe keep every bit.
      - Serious
      - Sample on the edge that ends integrate; tap select and holds asserted through the strobe.
-     - Logic bench (*waits*); trim at tt within one step of nominal.
+     - Logic bench; trim at tt within one step of nominal.
    * - R7
      - Offsets dominate the trim error with one search.
      - Serious
@@ -55,12 +55,12 @@ The plan was reviewed before design work by reading the specification and the pl
      - An input step overloads the loop, and a model without limits runs away.
      - Serious
      - Model clips at block limits and starts from the released state.
-     - ``model_agreement`` (*waits*: model bench).
+     - Model bench with block limits and both start states; ``model_agreement`` from the top runs at every corner.
    * - R9
      - DAC elements at 0.05% miss -85 dBc on about half of all dies.
      - Serious
      - Elements of 5.73 um by 4.9 mm, eight series pieces each.
-     - Model Monte Carlo of the spur (*waits*: model).
+     - Each model sample runs with its own DAC element weights from the schematic. The spur-yield Monte Carlo over many draws *waits*.
    * - R10
      - The whole-circuit runs exceed the 30-minute aim.
      - Minor
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The DAC lines delay the current by RC/6, and one kit instance per element hides it.
      - Serious
      - Eight series kit pieces per element; the model carries the same eight-section line.
-     - Whole-circuit sine and top runs with the eight-piece DAC; model line (*waits* for the corner fit).
+     - Whole-circuit sine and top runs with the eight-piece DAC; the model bench fits the line RC of each corner from an .ac run of one element.
    * - R12
      - One forced period measures OTA1's lag as RC error.
      - Serious
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - No bench applies -3 dBFS, so an overload inside the input range passes every row.
      - Serious
      - The model bench runs -3 dBFS from reset and from the release state and fails if the loop is not bounded.
-     - Model bench (*waits*).
+     - Model bench at every corner and sample (peak quantizer input from reset and from the release state).
    * - R14
      - Phase margin passes in conversion and fails in reset.
      - Serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The untrimmed line RC spread pushes the out-of-band gain above 3 at ss_hot.
      - Serious
      - Resonator and a minimax fit over the spread.
-     - Model bench out-of-band gain per corner (*waits*).
+     - Model bench out-of-band gain (``ntf_gain``) at every corner.
    * - R16
      - One precharge period leaves the lines at 73% at ss_hot.
      - Serious
@@ -100,22 +100,22 @@ The plan was reviewed before design work by reading the specification and the pl
      - The mean of two rounded five-bit codes can be a whole step off.
      - Serious
      - Half-step unit in each bank; the six-bit sum is loaded.
-     - Logic bench over all code pairs (*waits*).
+     - Logic bench over all 34 x 34 code pairs.
    * - R18
      - The noise table did not follow from the loop.
      - Minor
      - Quantization noise taken from the loop model with the resonator.
-     - ``sndr`` and ``sndr_typical`` (*waits*).
+     - ``sndr`` and ``sndr_typical``.
    * - R19
      - The drawn 5.73 um resistor has a coefficient of 3.7%, not 3.55%.
      - Minor
      - None in the element; the Monte Carlo prints the yield at 0.022% too.
-     - DAC Monte Carlo (*waits*).
+     - DAC spur-yield Monte Carlo (*waits*).
    * - R20
      - The minimax fit left out OTA1's lag.
      - Serious
      - Lag and a 10 to 20 ns latch included in the fit.
-     - Model bench out-of-band gain with the ota1 lag of the corner (*waits*).
+     - Model bench out-of-band gain with OTA1's lag taken from an .ac run at the corner.
    * - R21
      - The resonator makes the DC gain 0.95.
      - Serious
@@ -125,7 +125,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - int2 swings 0.4 V per side at -3 dBFS.
      - Serious
      - c2 and C2 scaled together; Rg scaled to hold w0.
-     - Trim bench swing printout; model -3 dBFS run (*waits*).
+     - Trim bench swing printout; model -3 dBFS runs.
    * - R23
      - The resonator doubles the cost of beta error.
      - Minor
