@@ -37,6 +37,7 @@ vp1db  p1db  0  pulse(0 {vdd} {1n-0.1n} 0.2n 0.2n {175.25n-0.2n} {ts})
 vp2    p2    0  pulse(0 {vdd} {2n-0.1n}      0.2n 0.2n {154.75n-0.2n} {ts})
 vp2b   p2b   0  pulse({vdd} 0 {2n-0.1n}      0.2n 0.2n {154.75n-0.2n} {ts})
 vlat   lat   0  pulse(0 {vdd} {156.75n-0.1n} 0.2n 0.2n {155.75n-0.2n} {ts})
+vret   ret   0  pulse(0 {vdd} {156.75n+5n} 0.2n 0.2n {155.75n-0.2n} {ts})
 
 * ----------------------------------------------------------------------------
 * Tap and adder sources
@@ -56,7 +57,7 @@ ryn    yns   yn  2k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut   vdd vss ib yp yn tp tn p1d p1db p2 p2b lat q qb comparator
+xdut   vdd vss ib yp yn tp tn p1d p1db p2 p2b lat ret q qb comparator
 
 * DAC driver and adder switch gates plus wire
 cq     q     0  50f

@@ -48,7 +48,7 @@ cadp   v2p   vcm  0.3p
 cadn   v2n   vcm  0.3p
 
 .control
-* C2nom is 177.14 units of 79.1 fF, the 6.14 um MIM square; the time
+* C2nom is 14.0 pF, about 161 units of 86.9 fF, the 6.44 um MIM square; the time
 * constant is held against 160 kOhm times C2nom, the loop's nominal
 let r2nom = 160e3
 let c2nom = 14.0e-12

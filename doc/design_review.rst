@@ -138,3 +138,7 @@ The plan was reviewed before design work by reading the specification and the pl
 The adder keeps its feedback charge from cycle to cycle in conversion instead of sampling and re-injecting the error on separate capacitors. Its output is then y[n] = y[n-1] + c1·v1 + c2·v2 − α·D[n-1], which is the plan's noise-coupled sum with β = 1, so β rests on the OTA's leak alone (0.9994 to 0.9995 at three corners) and no ping-pong capacitors or extra clock are needed.
 
 C2 equals C1 (14.0 pF, the same bank) because binary weights in whole units of the shared MIM cell allow no value near 11 pF. c2 (1.82 from 30/33) and Rg (537 kΩ) were refitted to the same loop coefficients, and R2 is 4.9% above 160 kΩ so that int2 is nominal at int1's code. int2's OTA is a folded cascode followed by a common-source stage, since a single folded-cascode stage cannot reach 60 dB into the resonator within its current.
+
+The banks span 0.63 to 1.41 of 14.0 pF (C1 = 102 + 2·code units and C2 = 103 + 2·code units of an 86.9 fF cell) instead of 0.72 to 1.42. The codes that put int1 on nominal run from about −3 at ss_hot to 54 at ff_cold, and each five-bit search saturates at its ends, so the range was moved down and widened. int2 has one unit more than int1 to centre its error over the corners.
+
+Each comparator holds its decision in a retiming latch that opens a few nanoseconds after the strobe, on a strobe copy delayed by six inverters in the clock generator. The set-reset latch alone let the DAC edges follow the comparator's settling time, which depends on its overdrive, and that set an in-band floor near 78 dB.

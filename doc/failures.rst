@@ -54,7 +54,88 @@ The first calibration at tt loaded code 18 with taps placed for nominal capacita
 
 The CI run with five mismatch samples a corner read rc1_trim from 0.3 to 1.4% at tt and from −1.9 to 1.3% at ff_cold, but 4.3 to 7.4% at ss_cold and 4.1 to 8.8% at ss_hot, with rc2_trim 2.0 to 6.8% there. At ss_hot the search loaded codes 0 to 3, so the bank's lowest code is reached: the taps that put tt on nominal moved every corner down by about five half steps, which the bank's range did not allow for. The slow corners also read slow where the bank was not at its end (ss_cold, codes 5 to 7), so part of the error is a calibration that reads int1 differently at the slow corners than the 10 kHz gain does, most likely OTA1's lower bandwidth there and its settling in the calibration window. Not yet fixed: the bank's fixed part must drop by about six half steps, and the difference between the calibration's view of int1 (Rin parked) and the conversion's (Rin on the summing node) must be removed or budgeted. The rows stay open.
 
-11. The whole circuit overloads on the −6 dBFS sine (first attempt)
-===================================================================
+11. The whole circuit overloads on the −6 dBFS sine
+===================================================
 
-The first whole-circuit sine run at tt (CI run of this landing, 1,126 cycles in 87 minutes) read 25.2 dB SNDR. A quarter of the output codes sit at ±7, and the spectrum is within 10 to 30 dB of the tone from about 100 kHz up, so the loop leaves its linear range with the tone, while the top run's DC inputs (−0.6, 0, +0.45 FS) converted to within 0.18% FS with the output toggling between two adjacent levels. The calibration in the sine run also loaded code 14 against 20 in the trim bench at the same corner. The cause is not found yet. The next runs to make are the loop model with the adder, int2 and resonator as built (c1 = 0.97, c2 = 1.82, α = 1.27 and R2 = 167.8 kΩ) at −6 dBFS, and a short whole-circuit run with a step of 0.5 FS that saves v1, v2 and y, to see which block clips first.
+The first whole-circuit sine run at tt (CI run of the first whole-circuit landing, 1,126 cycles in 87 minutes) read 25.2 dB SNDR. A quarter of the output codes sit at ±7, and the spectrum is within 10 to 30 dB of the tone from about 100 kHz up, so the loop leaves its linear range with the tone, while the top run's DC inputs (−0.6, 0, +0.45 FS) converted to within 0.18% FS with the output toggling between two adjacent levels. The calibration in the sine run also loaded code 14 against 20 in the trim bench at the same corner. The loop model with the blocks as built converted the same tone at 83 dB, so the cause was looked for in the bench.
+
+The cause was the sine bench's clock. It was an XSPICE filesource table, which sets no breakpoints, so with a 20 ns maximum step an edge could be spread over a whole time step and the non-overlapping phases, the strobe and the logic clock lost their order. Three 76 µs runs at tt with the same tone from 20 µs and v1, v2 and y saved show it: with a pulse source the calibration loads code 20 and the output follows the tone between levels 1 and 6 with y within ±0.35 V; with the filesource table it loads code 16 and the output jumps across all eight levels with y reaching 1.8 V; with the same jittered edges written as a PWL source, which puts a breakpoint on every corner, the run matches the pulse source. The clock is now a PWL source from ``benches/make_clock.py``. The next sine run read 77.62 dB (note 13).
+
+
+12. The calibration read int1 through its reset switches (second attempt)
+=========================================================================
+
+Single search trials at a fixed code, with v1, v2 and the adder output saved at the strobe, were compared over the corners. The DAC is forced through both reset periods, so its current flows through int1's reset switches, and the drop across them stays on C1 when they open, a head start on the trial's ramp. int2 is held in reset through the search, so v1 drives R2 into int2's reset switches and leaves v1·Ron/R2 on v2, which the adder adds through its c2 branch. The w=4 switches measure about 0.57 kΩ at tt and 1.95 kΩ at ss_cold. The following table gives both terms and the adder level at the code that puts int1 on nominal at 10 kHz, the level every corner should present to the taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - head start on v1 at w=4 (mV)
+     - 5.5
+     - 18.8
+     - 10.1
+     - 3.2
+   * - v2 against v1 at w=4 (%)
+     - 0.34
+     - 1.15
+     - 0.61
+     - 0.21
+   * - adder level at nominal, w=4 (mV)
+     - 315.5
+     - 326.2
+     - 318.5
+     - 315.1
+   * - adder level at nominal, wide switches (mV)
+     - 311.6
+     - 312.1
+     - 310.8
+     - 312.5
+
+The window from reset release to the adder's sample is 935.0 ns at every corner, and the DAC line has settled because the force is released only after the sample. OTA1's summing-node error at the end of the window moves only from 7.2 mV (ff_cold) to 11.0 mV (ss_hot). An input of 0.225 V a side moves v1 at the sample by 0.04 mV through the calibration gates. The code loaded at tt and ss_cold does not depend on whether the bench clock starts high or low.
+
+Gain sweeps over fixed codes showed a second cause. The codes that put int1 on nominal were −2.7 (ss_hot), 2.0 (ss_cold), 19.9 (tt) and 54.4 (ff_cold), a capacitance range of 1.93 against the bank's 1.97, and each five-bit search saturates at its ends.
+
+The reset switches are now eight times wider (int1 nfet w=32 and pfet w=64, int2 nfet w=32 and pfet w=16, because w=64 in int2 cost 4.6° of pm_int2_cm at ff_cold), the banks are 102 + 2·code units (int1) and 103 + 2·code units (int2) of a 6.44 µm MIM unit of 86.9 fF, and the taps are at ±153.75 mV per side. The following table gives each attempt with the trim bench figures at tt, ss_cold, ss_hot and ff_cold without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Codes
+     - rc1_trim (%)
+     - rc2_trim (%)
+   * - as landed (ss_hot and ff_cold from the CI run)
+     - 20, 4, 0 to 3, 52 to 56
+     - 0.16, 2.90, 4.1 to 8.8, −1.9 to 1.3
+     - −0.20, 1.88, 2.0 to 6.8, −0.7 to 2.8
+   * - reset switches in both integrators 8 times wider
+     - trials only, ss_hot still below code 0
+     -
+     -
+   * - bank of 102 + 2·code units of 86.9 fF, taps at ±153.75 mV
+     - 26, 8, 4, 56
+     - 0.75, −1.90, −1.60, −0.65
+     - 0.42, −3.09, −3.86, 0.65
+   * - int2's fixed part 103 units
+     - 26, 8, 4, 56
+     - 0.75, −1.90, −1.60, −0.65
+     - 1.07, −2.27, −2.99, 1.12
+   * - int2's reset pfets back to w=16
+     - 26, 10, 4, 56
+     - 0.75, 1.27, −1.60, −0.65
+     - 1.07, 1.00, −2.99, 1.12
+
+With five mismatch samples at ss_hot the codes were 4 to 5, rc1_trim −1.59 to 0.21 % and rc2_trim −3.03 to −1.26 %. The two searches usually agree, so the loaded code moves in steps of two half steps, 3.6 % of RC at ss_hot. int2 reads faster than int1 at the slow corners because int1's finite-gain error follows OTA1's bandwidth. The bank now spans 0.63 to 1.41 of 14.0 pF rather than the plan's 0.72 to 1.42.
+
+
+13. An in-band floor from the comparators' settling time
+========================================================
+
+With the clock repaired, the sine run at tt read 77.62 dB. Above 100 kHz its spectrum lies within 3 dB of the loop model's, but the in-band bins sit at −84 to −91 dBc against −97 to −114 dBc in the model, a flat floor that no coefficient error of the model reproduces. A fit of y against v1, v2, the previous y and the previous code over 170 periods of a dev run gave c1 = 0.479, c2 = 0.905 at half scale, β = 0.9999 and α = 1.265 with a residual of 0.005 unit, so the adder works as designed. The DAC edges, however, followed the strobe by 1.43 to 3.04 ns with 0.36 ns rms in a 40 µs run, because each set-reset latch settles later the closer its input is to the threshold. In the model, random DAC edge timing of 300 to 500 ps rms gives 80 to 77 dB, which matches the floor.
+
+Each comparator now holds its decision in a retiming latch. The first cut opened it on p1d, about 20 ns after the strobe, and a 40 µs run showed the DAC edges 17.4 to 24.1 ns after the strobe (2.2 ns rms): p1d comes from an RC ramp of about 30 ns crossing an inverter threshold, and where that crossing falls moves with the simulator's time step. The latch now opens on ret, the strobe delayed by six inverters of full-swing edges in the clock generator, and the same run put every DAC edge 6.16 to 6.58 ns after the strobe (0.11 ns rms), with the calibration unchanged (60.1 cycles). The latch adds about 4 ns of loop delay. In the loop model 11 ns of extra delay moved the out-of-band gain by less than 0.02 at the typical and slow-hot line RC, and 100 ps rms of random edge timing cost 0.8 dB.

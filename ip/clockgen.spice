@@ -7,7 +7,7 @@
 * after p1, so a comparator holds its preamplifier output while its latch
 * resolves.
 
-.subckt clockgen VDD VSS clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb lat lck
+.subckt clockgen VDD VSS clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb lat lck ret
 
 * ----------------------------------------------------------------------------
 * Input buffer
@@ -106,6 +106,30 @@ xmk3n   lck    lckx   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244
 xmk3p   lck    lckx   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ----------------------------------------------------------------------------
+* Retiming strobe
+* ----------------------------------------------------------------------------
+* lat delayed by a few nanoseconds, past the comparators' settling, with every
+* stage a full-swing edge. A slow RC ramp crossing a threshold would move the
+* edge with the simulator's time step.
+xrt1n   rt1    lat    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt1p   rt1    lat    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrt2n   rt2    rt1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2p   rt2    rt1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrt3n   rt3    rt2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt3p   rt3    rt2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrt4n   rt4    rt3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt4p   rt4    rt3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrt5n   rt5    rt4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt5p   rt5    rt4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrt6n   ret    rt5    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrt6p   ret    rt5    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+crt1    rt1    VSS    40f
+crt2    rt2    VSS    40f
+crt3    rt3    VSS    40f
+crt4    rt4    VSS    40f
+crt5    rt5    VSS    40f
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
@@ -120,5 +144,6 @@ cw_p2eb p2eb VSS 40f
 cw_p1d p1d VSS 40f
 cw_p1db p1db VSS 40f
 cw_lat lat VSS 40f
+cw_ret ret VSS 40f
 
 .ends clockgen

@@ -2,7 +2,7 @@
 * comparator.spice            auto-zeroed quantizer comparator
 * ============================================================================
 
-.subckt comparator VDD VSS ib yp yn tp tn p1d p1db p2 p2b lat q qb
+.subckt comparator VDD VSS ib yp yn tp tn p1d p1db p2 p2b lat ret q qb
 
 * ----------------------------------------------------------------------------
 * Input sampling
@@ -84,13 +84,42 @@ xrxn   xn    lat VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218
 * ----------------------------------------------------------------------------
 * The latch inputs drive the bottom of each stack, so that both present the
 * same gate load whatever the stored state, to avoid hysteresis.
-xqp1   q     sn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqp2   q     qb  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqn1   mq    sn  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqn2   q     qb  mq    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbp1   qb    sp  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbp2   qb    q   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbn1   mqb   sp  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbn2   qb    q   mqb   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xqp1   sq    sn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqp2   sq    sqb VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn1   mq    sn  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn2   sq    sqb mq    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp1   sqb   sp  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp2   sqb   sq  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn1   mqb   sp  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2   sqb   sq  mqb   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Retiming latch
+* ----------------------------------------------------------------------------
+* The set-reset latch settles 1.4 to 3 ns after the strobe, later the closer
+* the input is to its threshold. That spread moved the DAC edges by 0.36 ns
+* rms and set an in-band floor near 78 dB, so the outputs change only when
+* ret rises, a few nanoseconds after the strobe, when every comparator has
+* settled.
+xirn   retb  ret  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xirp   retb  ret  VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xiln   retl  retb VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xilp   retl  retb VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrap   sq    retl  m     VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrbp   sq    retb  m     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xran   sqb   retl  mb    VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrbn   sqb   retb  mb    VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* weak keeper, so the state holds until the next strobe
+xkpn   m     mb    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xkpp   m     mb    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xknn   mb    m     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xknp   mb    m     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* output drivers for the DAC, the adder and the logic
+xoqn   q     mb    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xoqp   q     mb    VDD   VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xobn   qb    m     VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xobp   qb    m     VDD   VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 .ends comparator

@@ -21,8 +21,8 @@ xcore VDD VSS ib VCM VINP VINN sump sumn v1p v1n v1p v1n cal rst1
 
 xical1  calb   cal    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xical2  calb   cal    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xirst1  rst1b  rst1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xirst2  rst1b  rst1   VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xirst1  rst1b  rst1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xirst2  rst1b  rst1   VDD    VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xitr0a  trb0   TRIM0  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xitr0b  trb0   TRIM0  VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xitr1a  trb1   TRIM1  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -127,17 +127,19 @@ xccn    zn     on          sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * ----------------------------------------------------------------------------
 * Feedback capacitor banks
 * ----------------------------------------------------------------------------
-* C1 = 128 + 2*code units of 79 fF. The units sit with their top plate on the
-* summing node; each bit's switch is on the output side, away from the virtual
-* ground.
-xcfp    sump   v1n    int1_c128
+* C1 = 102 + 2*code units of 86.9 fF, 8.9 to 19.8 pF. Rin*C1 spreads by 1.9
+* over the corners, so the fixed part is low enough that ss_hot calibrates
+* near code 5 and ff_cold near code 57. The units sit with their top plate on
+* the summing node; each bit's switch is on the output side, away from the
+* virtual ground.
+xcfp    sump   v1n    int1_c102
 xcbp0   sump   bp0    int1_c2
 xcbp1   sump   bp1    int1_c4
 xcbp2   sump   bp2    int1_c8
 xcbp3   sump   bp3    int1_c16
 xcbp4   sump   bp4    int1_c32
 xcbp5   sump   bp5    int1_c64
-xcfn    sumn   v1p    int1_c128
+xcfn    sumn   v1p    int1_c102
 xcbn0   sumn   bn0    int1_c2
 xcbn1   sumn   bn1    int1_c4
 xcbn2   sumn   bn2    int1_c8
@@ -171,11 +173,14 @@ xsbn4p  bn4    trb4   v1p    VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 ad
 xsbn5n  bn5    TRIM5  v1p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xsbn5p  bn5    trb5   v1p    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.35 ad=9.28   as=9.28   pd=64.58  ps=64.58
 
-* reset across each bank
-xsrpn   sump   rst1   v1n    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsrpp   sump   rst1b  v1n    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xsrnn   sumn   rst1   v1p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsrnp   sumn   rst1b  v1p    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
+* Reset across each bank. In calibration the forced DAC current flows through
+* these switches, and the voltage it leaves on C1 when they open counts as RC
+* error. At w=4 that was 19 mV at ss_cold against 5 mV at tt (2.9 % and 0.8 %
+* of a trial's swing), so they are 8 times wider (2 mV at ss_cold).
+xsrpn   sump   rst1   v1n    VSS  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58
+xsrpp   sump   rst1b  v1n    VDD  sky130_fd_pr__pfet_01v8_lvt  w=64    l=0.35 ad=18.56  as=18.56  pd=128.58 ps=128.58
+xsrnn   sumn   rst1   v1p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58
+xsrnp   sumn   rst1b  v1p    VDD  sky130_fd_pr__pfet_01v8_lvt  w=64    l=0.35 ad=18.56  as=18.56  pd=128.58 ps=128.58
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -203,11 +208,11 @@ cw_rin    rin    VSS 10f
 * ----------------------------------------------------------------------------
 * Capacitor unit and its binary groups
 * ----------------------------------------------------------------------------
-* The unit is 6.14 um square for 79 fF, half a trim step, so that the bank
-* follows 128 + 2*code units exactly.
+* The unit is 6.44 um square for 86.9 fF, half a trim step, so that the bank
+* follows 102 + 2*code units exactly.
 
 .subckt int1_cu top bot
-xc     top    bot    sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+xc     top    bot    sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
 .ends int1_cu
 
 .subckt int1_c2 top bot
@@ -240,7 +245,9 @@ xa     top    bot    int1_c32
 xb     top    bot    int1_c32
 .ends int1_c64
 
-.subckt int1_c128 top bot
+.subckt int1_c102 top bot
 xa     top    bot    int1_c64
-xb     top    bot    int1_c64
-.ends int1_c128
+xb     top    bot    int1_c32
+xc     top    bot    int1_c4
+xd     top    bot    int1_c2
+.ends int1_c102

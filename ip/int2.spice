@@ -1,28 +1,31 @@
 * ============================================================================
 * int2.spice                   second integrator with resonator feedback
 * ============================================================================
-* The bank is int1's: the same 6.14 um MIM unit of 79 fF, 128 fixed units
-* and two units a code step, so C2nom is 177.14 units (14.0 pF) and
-* C2(code) = (128 + 2*code) units per side. The edge term tracks int1's.
+* The bank is built like int1's from the same 6.44 um MIM unit of 86.9 fF,
+* two units a code step, so the edge term tracks int1's. C2(code) is
+* (103 + 2*code) units per side against int1's 102 + 2*code. With equal
+* banks, int2 read 0.3 % (tt) to 2.3 % (ss_hot) faster than int1 at the
+* calibrated code and 1.3 % slower at ff_cold, because int1's finite-gain
+* error follows OTA1's bandwidth. The extra unit centres that spread.
 
 * ----------------------------------------------------------------------------
 * Bank units
 * ----------------------------------------------------------------------------
 
 .subckt int2_cap2 top bot
-xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu1 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu1 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
 .ends int2_cap2
 
 .subckt int2_cap8 top bot
-xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu1 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu2 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu3 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu4 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu5 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu6 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-xu7 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu1 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu2 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu3 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu4 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu5 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu6 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
+xu7 top bot sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
 .ends int2_cap8
 
 * ----------------------------------------------------------------------------
@@ -35,7 +38,7 @@ xu7 top bot sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 
 .subckt int2_bank VDD VSS top out b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5
 
-* fixed part, 128 units
+* fixed part, 103 units
 xf0  top out int2_cap8
 xf1  top out int2_cap8
 xf2  top out int2_cap8
@@ -48,10 +51,10 @@ xf8  top out int2_cap8
 xf9  top out int2_cap8
 xf10 top out int2_cap8
 xf11 top out int2_cap8
-xf12 top out int2_cap8
-xf13 top out int2_cap8
-xf14 top out int2_cap8
-xf15 top out int2_cap8
+xf12 top out int2_cap2
+xf13 top out int2_cap2
+xf14 top out int2_cap2
+xf15 top out sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
 
 * bit 0, 2 units
 xc00 top m0 int2_cap2
@@ -196,8 +199,8 @@ cw_cmc cmc   VSS  10f
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * control inverters
-xirn   rst2b  rst2  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xirp   rst2b  rst2  VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xirn   rst2b  rst2  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xirp   rst2b  rst2  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xi0n   tb0    TRIM0 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xi0p   tb0    TRIM0 VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xi1n   tb1    TRIM1 VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -231,11 +234,16 @@ xota   VDD VSS ib VCM s2p s2n outp outn v2p v2n int2_ota
 xbkp   VDD VSS s2p v2n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tb0 tb1 tb2 tb3 tb4 tb5 int2_bank
 xbkn   VDD VSS s2n v2p TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tb0 tb1 tb2 tb3 tb4 tb5 int2_bank
 
-* reset switches across C2
-xrsnp  s2p   rst2  v2n  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xrspp  s2p   rst2b v2n  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xrsnn  s2n   rst2  v2p  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xrspn  s2n   rst2b v2p  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* Reset switches across C2. In calibration int1's output drives R2 into
+* them, and the adder reads the v1*Ron/R2 they leave on v2 through its c2
+* branch. At w=4 that was 1.2 % of v1 at ss_cold against 0.3 % at tt. The
+* nfet, which carries most of the current at VCM, is 8 times wider (0.23 %
+* at ss_cold). The pfet is only twice as wide, because a wider one cost 3
+* degrees of reset-mode phase margin at ff_cold.
+xrsnp  s2p   rst2  v2n  VSS  sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58
+xrspp  s2p   rst2b v2n  VDD  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
+xrsnn  s2n   rst2  v2p  VSS  sky130_fd_pr__nfet_01v8_lvt w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58
+xrspn  s2n   rst2b v2p  VDD  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 
 * resonator Rg, 6 x 89.5 kOhm per side, v2p to sumn and v2n to sump;
 * (w0*Ts)^2 = 0.0058 with C1 = C2 = 14 pF

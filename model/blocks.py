@@ -24,8 +24,9 @@ R_IN = 38.0e3
 R_ELEMENT = 280e3
 R2 = 167.8e3
 R_RESONATOR = 537e3
-UNIT_CAP = 79.1e-15                # MIM unit of both banks
-FIXED_UNITS = 128
+UNIT_CAP = 86.9e-15                # MIM unit of both banks
+FIXED_UNITS = 102                  # C1
+FIXED_UNITS_2 = 103                # C2, one unit more to centre int2 over the corners
 LINE_CAP = 3.5e-12                 # kit capacitance of one element line
 CODES = 63                         # six-bit sum of two five-bit searches
 TAU1 = R_IN * 14.0e-12             # the time constant the calibration aims at
@@ -37,11 +38,11 @@ ADDER_C2 = 60 / 33
 ADDER_ALPHA = 42 / 33
 
 
-def bank_cap(code):
-    """C1 and C2 at a trim code: 128 fixed units and two a code step."""
+def bank_cap(code, fixed=FIXED_UNITS):
+    """A bank at a trim code: its fixed units and two a code step."""
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} outside 0..{CODES - 1}")
-    return (FIXED_UNITS + 2 * code) * UNIT_CAP
+    return (fixed + 2 * code) * UNIT_CAP
 
 
 @dataclass(frozen=True)
@@ -68,9 +69,9 @@ class Blocks:
 
 def as_built(code):
     """Drawn values at a trim code, without corner, mismatch, lag or noise."""
-    c = bank_cap(code)
     return Blocks(g_dac=ELEMENTS / R_ELEMENT, g_in=1 / R_IN, g_res=1 / R_RESONATOR,
-                  c1=c, tau2=R2 * c, line_tau=R_ELEMENT * LINE_CAP, code=code)
+                  c1=bank_cap(code), tau2=R2 * bank_cap(code, FIXED_UNITS_2),
+                  line_tau=R_ELEMENT * LINE_CAP, code=code)
 
 
 @dataclass(frozen=True)
