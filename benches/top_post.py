@@ -35,15 +35,25 @@ def dc_errors(levels, steps=STEPS, settle=SETTLE, mean=MEAN):
     return errors
 
 
+def calibrated_blocks(code):
+    """Drawn blocks at the loaded code, with both integrators' RC scaled by
+    the corner factor that puts that code on nominal. The post script runs
+    no block simulation, so the corner is inferred from the code: drawn
+    values alone put int1 at 0.7 of nominal at slow-hot code 4."""
+    drawn = blocks.as_built(code)
+    corner = blocks.TAU1 / (blocks.R_IN * drawn.c1)
+    return drawn.changed(c1=drawn.c1 * corner, tau2=drawn.tau2 * corner)
+
+
 def model_levels(code, length, steps=STEPS):
-    """Levels of the model with the drawn blocks at the loaded code, over a
-    record of the top bench. Calibration ends within a few periods of the
-    first step, so the model starts there from its release state."""
+    """Levels of the model at the loaded code, over a record of the top
+    bench. Calibration ends within a few periods of the first step, so the
+    model starts there from its release state."""
     first = int(round(steps[0][0] / TS))
     u = np.zeros(length - first)
     for start, level in steps:
         u[int(round(start / TS)) - first:] = level
-    modulator = Modulator(blocks.as_built(code))
+    modulator = Modulator(calibrated_blocks(code))
     run = modulator.run(u, modulator.release_state())
     levels = np.full(length, np.nan)
     levels[first:] = run.levels * LEVELS
