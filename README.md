@@ -20,35 +20,45 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from the `signoff run` of `.ci/run` on a fresh clone of this landing (2026-12-22), on the schematic with estimated wire loads unless the line says model. No layout is drawn yet, so no figure is extracted. The run ends in SIGNOFF OPEN: every miss stands in `signoff/pending` with its reason.
+The figures below come from a `.ci/run` on a fresh clone of this landing's circuit, started on 2026-12-22 at 00:05 UTC, on the schematic with estimated wire loads unless the line says model. No layout is drawn yet, so no figure is extracted. That run gave the sine bench 110 minutes and the top benches 100 minutes; the landed configuration gives them 80 and 75 minutes (section 1.1). Every miss stands in `signoff/pending` with its reason, so a run ends in SIGNOFF OPEN.
+
+The following table lists each row with its figure at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| sine_sndr, whole circuit | ≥ 78 dB | 25.2 | | | | open |
-| dc_transfer, whole circuit | ≤ 2 % FS | 0.18 | not finished in 60 min | 0.13 | not finished in 60 min | open |
-| cal_cycles, whole circuit | ≤ 100 | 60.1 | not finished in 60 min | 60.1 | not finished in 60 min | open |
-| power, whole circuit | ≤ 1.2 mW | 0.846 | | | | met |
-| rc1_trim, 5 samples | ±5 % | 0.28 to 1.41 | 4.33 to 7.36 | 4.09 to 8.81 | −1.85 to 1.31 | open |
-| rc2_trim, 5 samples | ±5 % | −0.17 to 1.09 | 3.31 to 6.39 | 1.99 to 6.83 | −0.70 to 2.78 | open |
+| sine_sndr, whole circuit | ≥ 78 dB | 84.99 (107 min run) | | | | open in CI (run time) |
+| dc_transfer, whole circuit | ≤ 2 % FS | 0.22 | 0.40 | 0.40 | not finished in 100 min | open |
+| model_agreement, model against whole circuit | ≤ 1 % FS | 0.22 | 0.45 | 0.45 (see below) | not finished in 100 min | open |
+| cal_cycles, whole circuit | ≤ 100 | 60.1 | 60.1 | 60.1 | not finished in 100 min | open |
+| power, whole circuit | ≤ 1.2 mW | 0.850 | | | | met |
+| rc1_trim, 5 samples | ±5 % | −0.50 to −0.37 | −0.33 to −0.19 | −1.60 to 0.21 | −0.64 to 0.36 | met |
+| rc2_trim, 5 samples | ±5 % | −0.30 to −0.23 | −0.70 to −0.64 | −3.06 to −1.26 | 1.09 to 2.06 | met |
+| sndr, model, 5 samples | ≥ 78 dB | 83.55 to 84.06 | 83.82 to 84.67 | 82.55 to 83.90 | 83.48 to 85.08 | met |
+| sndr_typical (stretch), model | ≥ 82 dB | 83.55 | | | | met |
 | int1_noise | ≤ 20 µV | 13.4 | 12.4 | 15.7 | 11.1 | met on the schematic |
 | ota1_ugb | ≥ 8 MHz | 11.8 | 12.5 | 9.7 | 15.0 | met on the schematic |
 | ota1_gain | ≥ 50 dB | 66.8 | 68.0 | 66.8 | 66.7 | met on the schematic |
-| pm_int1_dm, pm_int1_cm | ≥ 55° | 100.3, 79.9 | 108.6, 94.4 | 106.8, 84.5 | 96.4, 76.1 | met |
-| pm_int2_dm, pm_int2_cm | ≥ 55° | 80.8, 66.2 | 94.0, 79.9 | 84.6, 69.8 | 77.5, 63.4 | met |
+| pm_int1_dm, pm_int1_cm | ≥ 55° | 100.1, 79.6 | 102.5, 93.9 | 104.8, 84.1 | 96.1, 75.9 | met |
+| pm_int2_dm, pm_int2_cm | ≥ 55° | 78.7, 64.5 | 91.9, 78.4 | 82.5, 68.2 | 75.4, 61.7 | met |
 | pm_adder_dm, pm_adder_cm | ≥ 55° | 92.9, 88.8 | 107.7, 92.8 | 99.3, 90.9 | 89.3, 87.6 | met |
 | int1_offset (stretch), 30 samples | σ ≤ 2 mV | 1.43 | | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 241.9, 0.116, 0 | | | | met |
-| quantizer_threshold (own row, R1) | ≤ 0.1 unit | | 0.019 | | 0.045 (rerun alone, see below) | met |
-| sndr, sndr_typical, model_agreement | | model not built | | | | open |
+| quantizer_threshold (own row) | ≤ 0.1 unit | | 0.032 | | 0.045 | met |
 
-The whole circuit takes 5.4 s of CPU a clock cycle at tt and 3.7 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, in the same run, where up to eight simulations shared the machine, so the figures carry that load). The sine run is about 1,130 cycles and the top runs about 540, so a whole CI run takes about 90 minutes on eight cores (this landing's run), well over the 30-minute aim. The long top runs at ss_cold and ff_cold do not finish within their 60-minute limit there.
+The model bench runs the loop model with the block values that short simulations give at each corner and mismatch sample (DAC element currents, line RC, both time constants over the bank and the code the calibration would load, OTA1's bandwidth, int1's noise and the block limits). Its out-of-band gain is 2.23 to 2.38 over the corners, and the −3 dBFS runs from reset and from the calibration release state stay bounded, with the adder at its output limit (about 25 units) for a few periods at the slow corners. It leaves out comparator offsets, int2's lag, adder settling and every noise source but int1's front end and the 20 ps of clock jitter.
 
-The quantizer ramp at ff_cold did not finish within its first 20-minute limit in that CI run. It was rerun alone at ff_cold with `signoff sim` (17 minutes, 0.045 unit) and its limit is now 45 minutes.
+In that run the model agreement at ss_hot read 27.7 % FS, because the post script then took the drawn capacitors at the loaded code, which put int1 at 0.7 of nominal. The script now scales both integrators to the corner that the code implies, and run again on the same records it reads 0.45 % at ss_hot and ss_cold and 0.22 % at tt.
 
-The calibration loads code 20 of 62 at tt, 5 to 7 at ss_cold, 0 to 3 at ss_hot and 52 to 56 at ff_cold (trim bench). At the slow corners it leaves both integrators 2 to 9% slow, and ss_hot reaches the bank's lowest code, so the trim rows are open.
+The calibration loads code 25 at tt, 9 at ss_cold, 4 to 5 at ss_hot and 56 to 57 at ff_cold (trim bench), clear of both ends of the bank (0 to 62). In its first trial at ff_cold the adder reaches 0.32 V per side and int1 0.463 V per side, above the plan's 0.25 V and 0.45 V, which stands open.
 
-The spectrum of that sine run is plotted below (`benches/plot_spectrum.py` on the run's record). The loop converts DC inputs to within 0.18% FS, but with the −6 dBFS tone it swings to the outer levels and the in-band noise floor is high, so sine_sndr is far from its limit and open.
+### 1.1 Run time
+
+The whole circuit takes 6.1 s of CPU a clock cycle at tt and 5.5 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, with eight simulations sharing the machine). The top runs (544 cycles) took 54 to 61 minutes at tt, ss_cold and ss_hot and did not finish in 100 minutes at ff_cold, and the sine run (1,126 cycles) took 107 minutes. The planted faults run after the benches, and a CI run must end within two hours, so the landed limits are 80 minutes for the sine run and 75 minutes for the top runs. The sine row, met at 84.99 dB in that run, and the top run at ff_cold therefore stand open in CI until the circuit simulates faster.
+
+### 1.2 Sine run
+
+The sine run of that `.ci/run` read 84.99 dB at tt with code 26 loaded. Before the retiming latches were added to the comparators, a standalone `signoff sim` run of the sine bench read 77.62 dB, with an in-band floor from DAC edges that followed each comparator's settling time (0.36 ns rms). The failure notes on the sine run's clock and on the comparators' settling time give the runs. The spectrum of the 84.99 dB run is plotted below (`benches/plot_spectrum.py` on its record).
 
 ![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
