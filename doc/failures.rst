@@ -139,3 +139,15 @@ With five mismatch samples at ss_hot the codes were 4 to 5, rc1_trim −1.59 to 
 With the clock repaired, the sine run at tt read 77.62 dB. Above 100 kHz its spectrum lies within 3 dB of the loop model's, but the in-band bins sit at −84 to −91 dBc against −97 to −114 dBc in the model, a flat floor that no coefficient error of the model reproduces. A fit of y against v1, v2, the previous y and the previous code over 170 periods of a dev run gave c1 = 0.479, c2 = 0.905 at half scale, β = 0.9999 and α = 1.265 with a residual of 0.005 unit, so the adder works as designed. The DAC edges, however, followed the strobe by 1.43 to 3.04 ns with 0.36 ns rms in a 40 µs run, because each set-reset latch settles later the closer its input is to the threshold. In the model, random DAC edge timing of 300 to 500 ps rms gives 80 to 77 dB, which matches the floor.
 
 Each comparator now holds its decision in a retiming latch. The first cut opened it on p1d, about 20 ns after the strobe, and a 40 µs run showed the DAC edges 17.4 to 24.1 ns after the strobe (2.2 ns rms): p1d comes from an RC ramp of about 30 ns crossing an inverter threshold, and where that crossing falls moves with the simulator's time step. The latch now opens on ret, the strobe delayed by six inverters of full-swing edges in the clock generator, and the same run put every DAC edge 6.16 to 6.58 ns after the strobe (0.11 ns rms), with the calibration unchanged (60.1 cycles). The latch adds about 4 ns of loop delay. In the loop model 11 ns of extra delay moved the out-of-band gain by less than 0.02 at the typical and slow-hot line RC, and 100 ps rms of random edge timing cost 0.8 dB. The sine run of the next clean-clone `.ci/run` read 84.99 dB at tt.
+
+
+14. The model agreement read 27.7 % at slow-hot
+===============================================
+
+In the clean-clone CI run the top bench's post script ran the loop model with the drawn capacitors at the loaded code. At ss_hot the calibration loads code 4, whose drawn C1 is 0.7 of nominal, so the model's int1 ran 1.4 times too fast while the transistors, with their resistors and capacitors high at that corner, sat on nominal. The post script now scales both integrators by the corner factor that puts the loaded code on nominal. Run again on the same records it reads 0.22 % at tt and 0.45 % at ss_cold and ss_hot.
+
+
+15. The whole-circuit runs outgrow the two-hour CI run
+=====================================================
+
+With every clock edge a breakpoint and the retiming latches added, the whole circuit took about 6 s of CPU a cycle with eight simulations sharing the machine. In the clean-clone CI run the sine run took 107 minutes against its 110-minute limit and the top run at ff_cold did not finish in 100 minutes, and the planted faults run after the benches. The sine run's limit is now 80 minutes and the top runs' 75 minutes, so a CI run ends within two hours, and the sine row (84.99 dB in that run) and the top rows at ff_cold stand open. Not fixed: the circuit must simulate faster, for example with fewer edges a cycle in the clock generator and comparators.
