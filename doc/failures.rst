@@ -151,3 +151,20 @@ In the clean-clone CI run the top bench's post script ran the loop model with th
 =====================================================
 
 With every clock edge a breakpoint and the retiming latches added, the whole circuit took about 6 s of CPU a cycle with eight simulations sharing the machine. In the clean-clone CI run the sine run took 107 minutes against its 110-minute limit and the top run at ff_cold did not finish in 100 minutes, and the planted faults run after the benches. The sine run's limit is now 80 minutes and the top runs' 75 minutes, so a CI run ends within two hours, and the sine row (84.99 dB in that run) and the top rows at ff_cold stand open. Not fixed: the circuit must simulate faster, for example with fewer edges a cycle in the clock generator and comparators.
+
+
+16. Looser tolerances and a lighter clock generator do not shorten the runs
+===========================================================================
+
+To bring the sine run (1,126 cycles) and the top run at ff_cold inside a two-hour CI run, the first 20 cycles after reset release (the sine bench's deck stopped at 8.25 µs, ``signoff sim`` on 2026-12-23) were profiled and run again with other simulator settings, eight at a time. At tt that run took 24,773 Newton iterations over 3,745 accepted and 1,280 rejected time points, with 72 % of its CPU time in loading the devices. About 146 time points fall in each cycle, nearly all within 15 ns after each clock edge.
+
+- Settings, as iterations of the same run: itl4 = 40, abstol = 1e-10, vntol = 1e-5 and device bypass off changed little; gear took 38,531; trtol = 14 took 19,113 and reltol = 2e-3 18,901; chgtol = 1e-13 took 17,684, 1e-12 11,422 and 1e-11 9,150. Whole sine runs at tt read 79.87 dB with chgtol = 1e-13 and 55.64 dB with 1e-12, against 84.99 dB with the defaults. The charge tolerance that shortens the run costs the accuracy that the row needs, so the defaults stay.
+- The clock generator: alone it took 21,899 iterations in the same 20 cycles at tt and 55,913 at ff_cold, close to the whole circuit's 24,773 and 56,448. The whole circuit driven by ideal clock phases with 0.2 ns edges still took 22,548 at tt, so the comparators, the DAC and the adder's switches set the time step as much as the clock generator does. At ff_cold the clock generator spends about 430 iterations a cycle where its 20 ns RC ramp crosses the inverter threshold. A longer-channel inverter there, the late-phase NAND with p1 at the bottom of its stack and a reset switch on the ramp cut the clock generator alone from 52,081 to 40,152 iterations at ff_cold, but the whole circuit only from 56,448 to 54,383. None of them was kept.
+
+Not fixed: at the accuracy that the sine row needs, the sine run took 107 minutes in the clean-clone CI run and the top run at ff_cold more than 100, and no setting or clock generator change measured here shortens either by the third or more that a two-hour CI run with the planted faults needs. Those rows stand open.
+
+
+17. Stack nodes driven past the rails at ff_cold
+================================================
+
+A scan of every node over eight cycles of the whole circuit at ff_cold (1.9 V, ``signoff sim`` on 2026-12-23) found two stack nodes that gate coupling drives past the rails while both of their transistors are off: the node between the two nfets of the clock generator's late-phase NAND reaches −0.45 V when p1r falls, and the node between the first two pfets of DAC element 0's three-input NOR reaches 2.33 V, 0.43 V above VDD, when t0 rises while force_p holds the second pfet off in a calibration trial. Each forward-biases a junction for a few nanoseconds. Not fixed yet; the NAND with p1 at the bottom of its stack was run only for its iteration count (the note above), and its node voltage was not read.

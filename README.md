@@ -56,6 +56,8 @@ The calibration loads code 25 at tt, 9 at ss_cold, 4 to 5 at ss_hot and 56 to 57
 
 The whole circuit takes 6.1 s of CPU a clock cycle at tt and 5.5 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, with eight simulations sharing the machine). The top runs (544 cycles) took 54 to 61 minutes at tt, ss_cold and ss_hot and did not finish in 100 minutes at ff_cold, and the sine run (1,126 cycles) took 107 minutes. The planted faults run after the benches, and a CI run must end within two hours, so the landed limits are 80 minutes for the sine run and 75 minutes for the top runs. The sine row, met at 84.99 dB in that run, and the top run at ff_cold therefore stand open in CI until the circuit simulates faster.
 
+Looser simulator settings and a lighter clock generator were tried on the first 20 cycles after reset release (`signoff sim` runs on 2026-12-23). The charge tolerance that cuts that run's Newton iterations by 29 % (24,773 to 17,684) lowers the sine figure to 79.87 dB (chgtol 1e-13; 55.64 dB at 1e-12, against 84.99 dB with the defaults). In a measurement deck driven by ideal clock phases, the whole circuit still needs 22,548 iterations in those 20 cycles, so the comparators, the DAC and the adder's switches set the time step as much as the clock generator does, and at ff_cold the whole circuit needs 2.3 times the iterations of tt. The failure notes on run time give the runs. On this machine, then, the sine row and the top rows at ff_cold cannot be signed off inside a two-hour CI run at the accuracy that those rows need.
+
 ### 1.2 Sine run
 
 The sine run of that `.ci/run` read 84.99 dB at tt with code 26 loaded. Before the retiming latches were added to the comparators, a standalone `signoff sim` run of the sine bench read 77.62 dB, with an in-band floor from DAC edges that followed each comparator's settling time (0.36 ns rms). The failure notes on the sine run's clock and on the comparators' settling time give the runs. The spectrum of the 84.99 dB run is plotted below (`benches/plot_spectrum.py` on its record).
