@@ -22,6 +22,8 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 The figures below come from a `.ci/run` on a fresh clone of this landing's circuit, started on 2026-12-22 at 00:05 UTC, on the schematic with estimated wire loads unless the line says model. No layout is drawn yet, so no figure is extracted. That run gave the sine bench 110 minutes and the top benches 100 minutes; the landed configuration gives them 80 and 75 minutes (section 1.1). Every miss stands in `signoff/pending` with its reason, so a run ends in SIGNOFF OPEN.
 
+A second `.ci/run` on a fresh clone, started on 2026-12-23 at 07:07 UTC with the landed limits (80 and 75 minutes) and the same circuit, ended in SIGNOFF OPEN after 95 minutes and gave the same figures at tt, ss_cold and ss_hot, except the CPU time a cycle (6.4 s at tt and 5.1 s at ss_cold); its sine run and top run at ff_cold timed out, as the pending list says.
+
 The following table lists each row with its figure at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
