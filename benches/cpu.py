@@ -1,17 +1,20 @@
 # ============================================================================
-# cpu.py                       CPU time a clock cycle of the whole circuit
+# cpu.py                       simulation cost a clock cycle, whole circuit
 # ============================================================================
 # The top bench's start, cut to 20 cycles after reset release, less the same
 # run stopped at the release. The cycles are the first calibration trials,
-# whose switching costs about as much as conversion. The figure plans the
-# long sine and top runs.
+# whose switching costs about as much as conversion. CPU seconds differ
+# between hosts, so the long runs are planned on Newton iterations times
+# MOSFETs, which every host shares.
 
+import re
 import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run as ng  # noqa: E402
+import netlist_count  # noqa: E402
 
 TS = 312.5e-9
 CYCLES = 20
@@ -45,10 +48,33 @@ def deck(root):
         "set xtrtol=7",
         "save v(t3)",
         f"tran 78.125n {START:.6e} 0 20n",
+        "rusage totiter",
         'echo "warmup_done = 1"',
         ".endc",
         ".end",
         ""]), stop
+
+
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def iterations(name):
+    """Newton iterations that ngspice's rusage reported in NAME.log."""
+    log = (Path(ng.signoff_env("SIGNOFF_DIR")) / f"{name}.log").read_text()
+    found = ITERATIONS.findall(log)
+    if len(found) != 1:
+        raise ng.SimulationError(f"{name}: {len(found)} iteration counts in the log, not one")
+    return int(found[0])
+
+
+def mosfet_count(root):
+    paths = [Path(ng.signoff_env("SIGNOFF_NETLIST")), root / "ip/quantizer.spice",
+             root / "ip/rudder_sigma.spice"]
+    text = "\n".join(path.read_text() for path in paths)
+    try:
+        return netlist_count.mosfets(text, "rudder_sigma")
+    except netlist_count.CountError as error:
+        raise ng.SimulationError(f"MOSFET count: {error}")
 
 
 def main():
@@ -60,9 +86,15 @@ def main():
     full = warm.replace(f"tran 78.125n {START:.6e} 0 20n", f"tran 78.125n {stop:.6e} 0 20n")
     ng.need(ng.run("cpu_run", full), "warmup_done")
     after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
     per_cycle = ((after - middle) - (middle - before)) / CYCLES
+    newton = (iterations("cpu_run") - iterations("cpu_warmup")) / CYCLES
+    devices = mosfet_count(root)
     print(f"cpu_warmup_s = {middle - before:.2f}")
     print(f"cpu_s_per_cycle = {per_cycle:.3f}")
+    print(f"iterations_per_cycle = {newton:.1f}")
+    print(f"mosfets = {devices}")
+    print(f"device_evals_per_cycle_m = {newton * devices / 1e6:.3f}")
 
 
 if __name__ == "__main__":

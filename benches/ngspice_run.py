@@ -8,7 +8,8 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FATAL = re.compile(r"(?i)(error|aborted|timestep too small|singular matrix|no convergence)")
+FATAL = re.compile(r"(?i)(error|aborted|timestep too small|singular matrix|no convergence"
+                   r"|cannot open shared library)")
 
 
 class SimulationError(RuntimeError):
