@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim test pytest signoff sine clean
+.PHONY: all setup cosim test pytest signoff sine dac-spur crossings clean
 
 all: setup cosim
 
@@ -64,6 +64,28 @@ signoff: setup cosim
 sine: setup cosim
 	signoff sim $(MAIN) sine --corner tt
 	$(PYTHON) benches/plot_spectrum.py build/signoff/rudder_sigma.sim.sine/spec/sine/tt doc/sine_spectrum.png
+
+# ----------------------------------------------------------------------------
+# Outside CI: DAC static spur over element draws
+# ----------------------------------------------------------------------------
+
+dac-spur: setup
+	$(PYTHON) benches/dac_spur.py --draws 200
+
+# ----------------------------------------------------------------------------
+# Outside CI: each block's shortest bench at the crossings
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := ss_cold_rc_typical ff_hot_low_supply ff_cold_rc_high ss_hot_rc_low
+CROSSING_BENCHES := ota1 int1_noise int1_offset stability model quantizer_ramp
+
+crossings: setup cosim
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        echo "== signoff sim benches/crossings.toml $$bench --corner $$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
