@@ -169,18 +169,21 @@ xrsn   sensen cms  VSS  sky130_fd_pr__res_high_po w=0.35 l=200
 xcsp   sensep cms  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn   sensen cms  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* CMFB pair, 2 uA each, gm/ID 20
-xmct   ct    nb    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.6  l=1    ad=0.464 as=0.464 pd=3.78  ps=3.78
+* CMFB pair, 3.6 uA each
+* A 1:2 mirror at twice the current of a 1:4 one doubles the pole at cmc
+* and halves the loop gain. With 1:4 the CM margin fell to 51 degrees at
+* slow-hot with RC low.
+xmct   ct    nb    VSS   VSS  sky130_fd_pr__nfet_01v8     w=3.2  l=1    ad=0.928 as=0.928 pd=6.98  ps=6.98
 xmcs   cmc   cms   ct    VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmcr   cmd   VCM   ct    VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * CMFB loads, cascoded diodes
 * Each diode sits under a cascode from pc, so that it works at the same 0.3 V
-* as the top sources it drives and the 1:4 ratio holds across corners.
-xmcd   cmx   cmc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=0.5  ad=0.232 as=0.232 pd=2.18  ps=2.18
-xmck   cmc   pc    cmx   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmcdd  cmy   cmd   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.8  l=0.5  ad=0.232 as=0.232 pd=2.18  ps=2.18
-xmckd  cmd   pc    cmy   VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* as the top sources it drives and the 1:2 ratio holds across corners.
+xmcd   cmx   cmc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=0.5  ad=0.464 as=0.464 pd=3.78  ps=3.78
+xmck   cmc   pc    cmx   VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmcdd  cmy   cmd   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6  l=0.5  ad=0.464 as=0.464 pd=3.78  ps=3.78
+xmckd  cmd   pc    cmy   VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * wire
 cw_o1p o1p   VSS  10f
