@@ -168,3 +168,15 @@ Not fixed: at the accuracy that the sine row needs, the sine run took 107 minute
 ================================================
 
 A scan of every node over eight cycles of the whole circuit at ff_cold (1.9 V, ``signoff sim`` on 2026-12-23) found two stack nodes that gate coupling drives past the rails while both of their transistors are off: the node between the two nfets of the clock generator's late-phase NAND reaches −0.45 V when p1r falls, and the node between the first two pfets of DAC element 0's three-input NOR reaches 2.33 V, 0.43 V above VDD, when t0 rises while force_p holds the second pfet off in a calibration trial. Each forward-biases a junction for a few nanoseconds. Not fixed yet; the NAND with p1 at the bottom of its stack was run only for its iteration count (the note above), and its node voltage was not read.
+
+
+18. int2's common-mode margin at slow-hot with RC low
+=====================================================
+
+At the crossing of slow transistors at 85 °C and 1.7 V with res and cap low (``signoff sim benches/crossings.toml stability --corner ss_hot_rc_low``, 2026-12-23), int2's common-mode loop had 51.1° of phase margin at the bank's top code, against the specification's 55°. A larger sense capacitor (50 fF to 240 fF) gained only 3.8°, because the pole that costs the phase sits at the CMFB mirror's diode node, loaded by top sources four times its width. The CMFB now runs at twice the current into a 1:2 mirror, and the margin is 60.6° there and at least 68° at every sign-off corner.
+
+
+19. The DAC's static spur misses −85 dBc in a few draws in a hundred
+===================================================================
+
+``make dac-spur`` (2026-12-23) ran the loop model with drawn blocks at code 20 and 200 seeded element draws at each sigma, a −6 dBFS tone at 15.7 kHz in 32,768 samples. With matched elements the largest in-band bin outside the tone is −99.6 dBc. At 0.021 % per resistor the median spur is −91.4 dBc, the 99th percentile −83.0 dBc and the worst −82.0 dBc, with 11 draws above −85 dBc. At 0.022 %, the drawn resistor's coefficient, they are −90.8, −82.3 and −80.1 dBc, with 14 draws above. The plan's sizing holds the median, not the tail. A 99th percentile at −85 dBc needs about 0.017 % per resistor, 1.6 times the element area (about 0.25 mm² more DAC), or element shuffling. Not fixed. It stands in the pending list.
