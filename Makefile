@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim test pytest signoff sine clean
+.PHONY: all setup cosim layout test pytest signoff sine clean
 
 all: setup cosim
 
@@ -43,6 +43,20 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # ----------------------------------------------------------------------------
+# Layout of the int1 core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/int1_core.gds
+
+build/layout/int1_core.gds: layout/int1.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
+	    < /dev/null > build/layout/int1.log 2>&1
+	test -f $@ || { tail -n 20 build/layout/int1.log; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -51,7 +65,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -182,27 +182,6 @@ xsrpp   sump   rst1b  v1n    VDD  sky130_fd_pr__pfet_01v8_lvt  w=64    l=0.35 ad
 xsrnn   sumn   rst1   v1p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58
 xsrnp   sumn   rst1b  v1p    VDD  sky130_fd_pr__pfet_01v8_lvt  w=64    l=0.35 ad=18.56  as=18.56  pd=128.58 ps=128.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cw_sump   sump   VSS 30f
-cw_sumn   sumn   VSS 30f
-cw_op     op     VSS 20f
-cw_on     on     VSS 20f
-cw_v1p    v1p    VSS 40f
-cw_v1n    v1n    VSS 40f
-cw_ap     ap     VSS 20f
-cw_an     an     VSS 20f
-cw_tail   tail   VSS 20f
-cw_cmx    cmx    VSS 10f
-cw_cmc    cmc    VSS 10f
-cw_ctail  ctail  VSS 10f
-cw_nb     nb     VSS 20f
-cw_ib     ib     VSS 20f
-cw_rip    rip    VSS 10f
-cw_rin    rin    VSS 10f
-
 .ends int1_core
 
 * ----------------------------------------------------------------------------
