@@ -48,9 +48,9 @@ $(COSIM): $(RTL)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/int1_core.gds
+layout: build/layout/int1.gds
 
-build/layout/int1_core.gds: layout/int1.tcl
+build/layout/int1.gds: layout/int1.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
 	    < /dev/null > build/layout/int1.log 2>&1

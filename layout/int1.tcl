@@ -129,6 +129,14 @@ proc pin {net x y} {
     lappend pins [list $net $x $y]
 }
 
+# a track that must pass x without a stub there
+set reaches {}
+
+proc reach {net x} {
+    global reaches
+    lappend reaches [list $net $x]
+}
+
 # ----------------------------------------------------------------------------
 # MOSFET with its guard ring
 # ----------------------------------------------------------------------------
@@ -442,6 +450,13 @@ set cursor [expr {$cursor + 0.7}]
 mim 60 60 zp op
 mim 60 60 zn on
 
+# The wrapper int1 joins each OTA output to its integrator output here.
+set link_p [expr {$cursor + 0.7}]
+set link_n [expr {$link_p + 0.7}]
+set cursor $link_n
+foreach net {op v1p} {reach $net $link_p}
+foreach net {on v1n} {reach $net $link_n}
+
 # ============================================================================
 # Common-mode sense
 # ============================================================================
@@ -591,8 +606,8 @@ set ports {VDD VSS ib VCM VINP VINN sump sumn op on v1p v1n cal rst1
            TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}
 
 set spans [dict create]
-foreach p $pins {
-    lassign $p net x y
+foreach p [concat $pins $reaches] {
+    lassign $p net x
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] a b
         dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -629,13 +644,35 @@ foreach p $pins {
     via3 $x $ty
 }
 
-# ============================================================================
-# Output
-# ============================================================================
-
 select top cell
 puts "int1_core: [llength $pins] pins, [dict size $tracks] tracks, box [box values]"
 cd $build
 save int1_core
-gds write int1_core.gds
+
+# ============================================================================
+# Wrapper int1
+# ============================================================================
+
+load int1 -force
+place int1_core 0 0
+foreach {x from to} [list $link_p op v1p $link_n on v1n] {
+    set ya [dict get $tracks $from]
+    set yb [dict get $tracks $to]
+    rect metal3 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
+    via3 $x $ya
+    via3 $x $yb
+}
+foreach net {VDD VSS ib VCM VINP VINN sump sumn v1p v1n cal rst1
+             TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} {
+    set a [lindex [dict get $spans $net] 0]
+    set y [dict get $tracks $net]
+    rect metal4 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$a + 0.5}] [expr {$y + 0.2}]
+    box values [grid $a] [grid [expr {$y - 0.15}]] [grid [expr {$a + 0.3}]] [grid [expr {$y + 0.15}]]
+    label $net c metal4
+    port make
+}
+# A second GDS write in one session drops the resistors' rpm implant, so
+# both cells go out in this one file.
+save int1
+gds write int1.gds
 quit -noprompt
