@@ -1,13 +1,16 @@
 # ============================================================================
 # int1.tcl                     first integrator core, drawn in Magic
 # ============================================================================
-# Every device comes from the kit's generators. Blocks stand in one row with
-# their tops at y = 0, and each brings its terminals out on vertical metal3
-# stubs to one track per net on metal4 in the channel above the row.
+# Every device comes from the kit's generators. Transistors stand in a row
+# with their tops at y = 0, resistors and capacitors in a second row below
+# them. Each block brings its
+# terminals out on vertical metal3 stubs to one track per net on metal4 in
+# the channel above.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set build $root/build/layout
 file mkdir $build/cells
+file delete $build/int1.mag $build/int1_core.mag
 cd $build/cells
 
 drc off
@@ -121,12 +124,23 @@ proc place {name x y} {
 # ----------------------------------------------------------------------------
 # A pin is a point on metal3 from which a stub rises to its net's track.
 
-set pins   {}
-set cursor 0.0
+set pins     {}
+set cursor   0.0
+set row_top  0.0
+set reserved {}
 
 proc pin {net x y} {
     global pins
     lappend pins [list $net $x $y]
+}
+
+# whether a stub at x keeps clear of every reserved one
+proc clear_of_reserved {a} {
+    global reserved
+    foreach x $reserved {
+        if {abs($x - $a) < 0.75} {return 0}
+    }
+    return 1
 }
 
 # a track that must pass x without a stub there
@@ -146,7 +160,7 @@ proc reach {net x} {
 # height for two bars, so its columns rise above the ring instead.
 
 proc mos {type w l nf drain gate source bulk} {
-    global cursor
+    global cursor row_top
     set params [list w $w l $l nf $nf topc 0 botc 1 viagb 100]
     set name   [devcell $type $params]
     set layers [geometry $name]
@@ -171,13 +185,18 @@ proc mos {type w l nf drain gate source bulk} {
         set top $yt
     }
 
-    # placement
-    set xg [expr {$cursor + 0.7}]
-    set xb [expr {$xg + 0.7}]
-    set xs [expr {$xb + 0.7}]
-    set x0 [expr {$xs + 0.5 - $xl}]
-    set y0 [expr {-0.3 - $top}]
-    set xd [expr {$x0 + $xr + 0.5}]
+    # placement, clear of the stubs that rise from the passive row below
+    while 1 {
+        set xg [expr {$cursor + 0.7}]
+        set xb [expr {$xg + 0.7}]
+        set xs [expr {$xb + 0.7}]
+        set x0 [expr {$xs + 0.5 - $xl}]
+        set xd [expr {$x0 + $xr + 0.5}]
+        if {[clear_of_reserved $xg] && [clear_of_reserved $xb] &&
+            [clear_of_reserved $xs] && [clear_of_reserved $xd]} break
+        set cursor [expr {$cursor + 0.35}]
+    }
+    set y0 [expr {$row_top - 0.3 - $top}]
     set cursor $xd
     place $name $x0 $y0
     set ys [expr {$y0 + $ys}]
@@ -247,12 +266,12 @@ proc mos {type w l nf drain gate source bulk} {
 # ring's two metal1 sides.
 
 proc resistors {type w l count} {
-    global cursor
+    global cursor row_top
     set name   [devcell $type [list w $w l $l nx $count viagt 100 viagb 100]]
     set layers [geometry $name]
     lassign [extent $layers] xl yb xr yt
     set x0 [expr {$cursor + 1.2 - $xl}]
-    set y0 [expr {-0.3 - $yt}]
+    set y0 [expr {$row_top - 0.3 - $yt}]
     place $name $x0 $y0
     set cursor [expr {$x0 + $xr + 0.5}]
 
@@ -329,14 +348,14 @@ proc bridge {ends side from to} {
 # the bottom plate's own metal3 rises as its stub.
 
 proc mim {w l top bottom} {
-    global cursor
+    global cursor row_top
     set name   [devcell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set layers [geometry $name]
     lassign [extent [dict create m [dict get $layers metal3]]] pa pb pc pd
     lassign [extent [dict create m [concat [dict get $layers mimcap] \
                                            [dict get $layers mimcapcontact]]]] ca cb cc cd
     set x0 [expr {$cursor + 1.5 - $pa}]
-    set y0 [expr {-3.0 - $cd}]
+    set y0 [expr {$row_top - 3.0 - $cd}]
     place $name $x0 $y0
     set cursor [expr {$x0 + $pc + 0.5}]
 
@@ -352,8 +371,15 @@ proc mim {w l top bottom} {
 }
 
 # ============================================================================
-# Input resistors
+# Passive row
 # ============================================================================
+# Resistors, capacitors and the C1 bank stand in a row below the
+# transistors. Their stubs rise between the transistors' own, which are
+# placed clear of them.
+
+set row_top -20.0
+
+# input resistors
 # Bars: dummy, p0 n0 p1 n1 p2 n2 p3 n3, dummy. Both chains turn at the
 # bottom and top in turn, so that both ends of each chain are on top.
 
@@ -371,6 +397,143 @@ jumper    $rin top    3 5 0
 jumper    $rin bottom 2 4 1
 jumper    $rin bottom 6 8 1
 jumper    $rin top    4 6 1
+
+# nulling resistors between dummies
+set rz [resistors sky130_fd_pr__res_high_po_0p69 0.69 6 4]
+tie_dummy $rz 0
+tie_dummy $rz 3
+ring_pin  $rz 0
+end_pin   $rz top 1 ap
+end_pin   $rz top 2 an
+foreach index {1 2} net {zp zn} side {left right} {
+    lassign [end_of $rz bottom $index] x b d
+    set y [expr {($b + $d) / 2.0}]
+    set xp [expr {$side eq "left" ? [dict get $rz left] - 0.5 : [dict get $rz right] + 0.5}]
+    via1 $x $y
+    rect metal2 $x [expr {$y - 0.16}] $xp [expr {$y + 0.16}]
+    via2 $xp $y
+    pin $net $xp $y
+}
+set cursor [expr {$cursor + 0.7}]
+
+# Miller capacitors
+mim 60 60 zp op
+mim 60 60 zn on
+
+# common-mode sense
+# Each 500 um sense resistor is ten 50 um bars in series; the chain runs
+# from v1p over cmx in the middle to v1n.
+
+set rs [resistors sky130_fd_pr__res_high_po_0p69 0.69 50 22]
+tie_dummy $rs 0
+tie_dummy $rs 21
+ring_pin  $rs 0
+for {set index 1} {$index < 20} {incr index} {
+    bridge $rs [expr {$index % 2 ? "bottom" : "top"}] $index [expr {$index + 1}]
+}
+end_pin $rs top 1  v1p
+end_pin $rs top 10 cmx
+end_pin $rs top 20 v1n
+
+mim 10 10 v1p cmx
+mim 10 10 v1n cmx
+
+# ============================================================================
+# C1 bank
+# ============================================================================
+# 24 by 19 units of 86.9 fF in a ring of dummies. Columns carry one side
+# each, p n n p repeated, and their top plates on a metal4 strap. A code in
+# the map names each unit's bottom net: F the fixed part, 0 to 5 the trim
+# bits. The map is symmetric about the centre point, so every group of both
+# sides has its centroid in the middle of the array. Bottom plates reach
+# metal2 lines in the gap right of their column.
+
+set bank_map {
+    FFFFFF555544445555FFFFFF
+    FFFFFF555544445555FFFFFF
+    FFFFFF555533335555FFFFFF
+    FFFFFF554433335555FFFFFF
+    FFFFFF554433334455FFFFFF
+    FFFFFF554433334455FFFFFF
+    FFFF55554422224455FFFFFF
+    FFFF5555442222445555FFFF
+    FFFF5555441111445555FFFF
+    FFFF5555440000445555FFFF
+    FFFF5555441111445555FFFF
+    FFFF5555442222445555FFFF
+    FFFFFF55442222445555FFFF
+    FFFFFF554433334455FFFFFF
+    FFFFFF554433334455FFFFFF
+    FFFFFF555533334455FFFFFF
+    FFFFFF555533335555FFFFFF
+    FFFFFF555544445555FFFFFF
+    FFFFFF555544445555FFFFFF
+}
+
+set unit   [devcell sky130_fd_pr__cap_mim_m3_1 {w 6.44 l 6.44}]
+set pitchx 13.0    ;# five bottom lines and 1.34 um metal3 clearance to the MIM
+set pitchy 8.0     ;# 1.2 um between bottom plates
+set top_y  [expr {$row_top - 0.2}]
+set row0   [expr {$top_y - 5.0}]
+set col0   [expr {$cursor + 6.0}]
+set rows   [llength $bank_map]
+set cols   [string length [lindex $bank_map 0]]
+
+for {set gc 0} {$gc <= $cols + 1} {incr gc} {
+    set cx [expr {$col0 + $gc * $pitchx}]
+    set c  [expr {$gc - 1}]
+    set active_col [expr {$gc >= 1 && $gc <= $cols}]
+    if {$active_col} {
+        set side [expr {$c % 4 == 0 || $c % 4 == 3 ? "p" : "n"}]
+    }
+    set strap [expr {$cx - 4.8}]
+    set lines [dict create]
+
+    for {set gr 0} {$gr <= $rows + 1} {incr gr} {
+        set cy [expr {$row0 - $gr * $pitchy}]
+        place $unit $cx $cy
+        rect metal4 [expr {$strap - 0.2}] [expr {$cy - 0.3}] [expr {$cx - 3.6}] [expr {$cy + 0.3}]
+        if {!$active_col || $gr == 0 || $gr == $rows + 1} {
+            rect metal4 [expr {$cx + 2.2}] [expr {$cy - 0.3}] [expr {$cx + 3.7}] [expr {$cy + 0.3}]
+            continue
+        }
+        set code [string index [lindex $bank_map [expr {$gr - 1}]] $c]
+        if {$code eq "F"} {
+            set net [expr {$side eq "p" ? "v1n" : "v1p"}]
+        } else {
+            set net b$side$code
+        }
+        if {![dict exists $lines $net]} {
+            dict set lines $net [list [expr {$cx + 4.65 + 0.7 * [dict size $lines]}] $cy]
+        }
+        lassign [dict get $lines $net] xl
+        dict set lines $net [list $xl $cy]
+        rect metal3 [expr {$cx + 4.0}] [expr {$cy - 0.2}] [expr {$xl + 0.17}] [expr {$cy + 0.2}]
+        via2 $xl $cy
+    }
+
+    set bottom [expr {$row0 - ($rows + 1) * $pitchy}]
+    rect metal4 [expr {$strap - 0.2}] $bottom [expr {$strap + 0.2}] [expr {$top_y + 0.17}]
+    via3 $strap $top_y
+    if {$active_col} {
+        pin [expr {$side eq "p" ? "sump" : "sumn"}] $strap $top_y
+    } else {
+        pin VSS $strap $top_y
+    }
+    dict for {net line} $lines {
+        lassign $line xl low
+        rect metal2 [expr {$xl - 0.15}] $low [expr {$xl + 0.15}] $top_y
+        via2 $xl $top_y
+        pin $net $xl $top_y
+    }
+}
+set cursor [expr {$col0 + ($cols + 1) * $pitchx + 8.0}]
+
+# transistor row above
+foreach p $pins {lappend reserved [lindex $p 1]}
+set passive_end $cursor
+set row_top 0.0
+set cursor  0.0
 
 # ============================================================================
 # Calibration gates
@@ -429,54 +592,6 @@ mos $nfet 11   1    4  op   nb   VSS  VSS
 mos $nfet 11   1    4  on   nb   VSS  VSS
 mos $plvt 9    1    10 on   an   VDD  VDD
 
-# nulling resistors between dummies
-set rz [resistors sky130_fd_pr__res_high_po_0p69 0.69 6 4]
-tie_dummy $rz 0
-tie_dummy $rz 3
-ring_pin  $rz 0
-end_pin   $rz top 1 ap
-end_pin   $rz top 2 an
-foreach index {1 2} net {zp zn} side {left right} {
-    lassign [end_of $rz bottom $index] x b d
-    set y [expr {($b + $d) / 2.0}]
-    set xp [expr {$side eq "left" ? [dict get $rz left] - 0.5 : [dict get $rz right] + 0.5}]
-    via1 $x $y
-    rect metal2 $x [expr {$y - 0.16}] $xp [expr {$y + 0.16}]
-    via2 $xp $y
-    pin $net $xp $y
-}
-set cursor [expr {$cursor + 0.7}]
-
-mim 60 60 zp op
-mim 60 60 zn on
-
-# The wrapper int1 joins each OTA output to its integrator output here.
-set link_p [expr {$cursor + 0.7}]
-set link_n [expr {$link_p + 0.7}]
-set cursor $link_n
-foreach net {op v1p} {reach $net $link_p}
-foreach net {on v1n} {reach $net $link_n}
-
-# ============================================================================
-# Common-mode sense
-# ============================================================================
-# Each 500 um sense resistor is ten 50 um bars in series; the chain runs
-# from v1p over cmx in the middle to v1n.
-
-set rs [resistors sky130_fd_pr__res_high_po_0p69 0.69 50 22]
-tie_dummy $rs 0
-tie_dummy $rs 21
-ring_pin  $rs 0
-for {set index 1} {$index < 20} {incr index} {
-    bridge $rs [expr {$index % 2 ? "bottom" : "top"}] $index [expr {$index + 1}]
-}
-end_pin $rs top 1  v1p
-end_pin $rs top 10 cmx
-end_pin $rs top 20 v1n
-
-mim 10 10 v1p cmx
-mim 10 10 v1n cmx
-
 # ============================================================================
 # Control inverters, reset and bit switches
 # ============================================================================
@@ -505,96 +620,15 @@ for {set bit 0} {$bit < 6} {incr bit} {
     mos $nlvt $wn 0.15 $fn bn$bit TRIM$bit v1p VSS
 }
 
-# ============================================================================
-# C1 bank
-# ============================================================================
-# 24 by 19 units of 86.9 fF in a ring of dummies. Columns carry one side
-# each, p n n p repeated, and their top plates on a metal4 strap. A code in
-# the map names each unit's bottom net: F the fixed part, 0 to 5 the trim
-# bits. The map is symmetric about the centre point, so every group of both
-# sides has its centroid in the middle of the array. Bottom plates reach
-# metal2 lines in the gap right of their column.
+# The wrapper int1 joins each OTA output to its integrator output here.
+set link_p [expr {$cursor + 0.7}]
+while {![clear_of_reserved $link_p]} {set link_p [expr {$link_p + 0.35}]}
+set link_n [expr {$link_p + 0.7}]
+while {![clear_of_reserved $link_n]} {set link_n [expr {$link_n + 0.35}]}
+set cursor [expr {max($link_n, $passive_end)}]
+foreach net {op v1p} {reach $net $link_p}
+foreach net {on v1n} {reach $net $link_n}
 
-set bank_map {
-    FFFFFF555544445555FFFFFF
-    FFFFFF555544445555FFFFFF
-    FFFFFF555533335555FFFFFF
-    FFFFFF554433335555FFFFFF
-    FFFFFF554433334455FFFFFF
-    FFFFFF554433334455FFFFFF
-    FFFF55554422224455FFFFFF
-    FFFF5555442222445555FFFF
-    FFFF5555441111445555FFFF
-    FFFF5555440000445555FFFF
-    FFFF5555441111445555FFFF
-    FFFF5555442222445555FFFF
-    FFFFFF55442222445555FFFF
-    FFFFFF554433334455FFFFFF
-    FFFFFF554433334455FFFFFF
-    FFFFFF555533334455FFFFFF
-    FFFFFF555533335555FFFFFF
-    FFFFFF555544445555FFFFFF
-    FFFFFF555544445555FFFFFF
-}
-
-set unit   [devcell sky130_fd_pr__cap_mim_m3_1 {w 6.44 l 6.44}]
-set pitchx 13.0    ;# five bottom lines and 1.34 um metal3 clearance to the MIM
-set pitchy 8.0     ;# 1.2 um between bottom plates
-set top_y  -0.2
-set row0   [expr {$top_y - 5.0}]
-set col0   [expr {$cursor + 6.0}]
-set rows   [llength $bank_map]
-set cols   [string length [lindex $bank_map 0]]
-
-for {set gc 0} {$gc <= $cols + 1} {incr gc} {
-    set cx [expr {$col0 + $gc * $pitchx}]
-    set c  [expr {$gc - 1}]
-    set active_col [expr {$gc >= 1 && $gc <= $cols}]
-    if {$active_col} {
-        set side [expr {$c % 4 == 0 || $c % 4 == 3 ? "p" : "n"}]
-    }
-    set strap [expr {$cx - 4.8}]
-    set lines [dict create]
-
-    for {set gr 0} {$gr <= $rows + 1} {incr gr} {
-        set cy [expr {$row0 - $gr * $pitchy}]
-        place $unit $cx $cy
-        rect metal4 [expr {$strap - 0.2}] [expr {$cy - 0.3}] [expr {$cx - 3.6}] [expr {$cy + 0.3}]
-        if {!$active_col || $gr == 0 || $gr == $rows + 1} {
-            rect metal4 [expr {$cx + 2.2}] [expr {$cy - 0.3}] [expr {$cx + 3.7}] [expr {$cy + 0.3}]
-            continue
-        }
-        set code [string index [lindex $bank_map [expr {$gr - 1}]] $c]
-        if {$code eq "F"} {
-            set net [expr {$side eq "p" ? "v1n" : "v1p"}]
-        } else {
-            set net b$side$code
-        }
-        if {![dict exists $lines $net]} {
-            dict set lines $net [list [expr {$cx + 4.65 + 0.7 * [dict size $lines]}] $cy]
-        }
-        lassign [dict get $lines $net] xl
-        dict set lines $net [list $xl $cy]
-        rect metal3 [expr {$cx + 4.0}] [expr {$cy - 0.2}] [expr {$xl + 0.17}] [expr {$cy + 0.2}]
-        via2 $xl $cy
-    }
-
-    set bottom [expr {$row0 - ($rows + 1) * $pitchy}]
-    rect metal4 [expr {$strap - 0.2}] $bottom [expr {$strap + 0.2}] [expr {$top_y + 0.17}]
-    via3 $strap $top_y
-    if {$active_col} {
-        pin [expr {$side eq "p" ? "sump" : "sumn"}] $strap $top_y
-    } else {
-        pin VSS $strap $top_y
-    }
-    dict for {net line} $lines {
-        lassign $line xl low
-        rect metal2 [expr {$xl - 0.15}] $low [expr {$xl + 0.15}] $top_y
-        via2 $xl $top_y
-        pin $net $xl $top_y
-    }
-}
-set cursor [expr {$col0 + ($cols + 1) * $pitchx + 8.0}]
 
 # ============================================================================
 # Channel
