@@ -3,9 +3,8 @@
 # ============================================================================
 # Every device comes from the kit's generators. Transistors stand in a row
 # with their tops at y = 0, resistors and capacitors in a second row below
-# them. Each block brings its
-# terminals out on vertical metal3 stubs to one track per net on metal4 in
-# the channel above.
+# them. Each block brings its terminals out on vertical metal3 stubs to one
+# track per net on metal4 in the channel above.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set build $root/build/layout
@@ -61,8 +60,9 @@ proc via3 {x y} {
 
 # Each parameter set is drawn once by the kit's procedure and saved, so
 # that its geometry can be read back from the .mag file.
+# The kit's check clips a MIM to 30 um a side, which is its generator's
+# limit and no rule's, so the 60 um Miller capacitors bypass it.
 proc devcell {type params} {
-    global build
     set values [dict merge [sky130::${type}_defaults] $params]
     if {![string match *cap_mim* $type]} {
         set values [sky130::${type}_check $values]
@@ -135,10 +135,10 @@ proc pin {net x y} {
 }
 
 # whether a stub at x keeps clear of every reserved one
-proc clear_of_reserved {a} {
+proc clear_of_reserved {x} {
     global reserved
-    foreach x $reserved {
-        if {abs($x - $a) < 0.75} {return 0}
+    foreach other $reserved {
+        if {abs($other - $x) < 0.75} {return 0}
     }
     return 1
 }
@@ -544,6 +544,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
+# type finger width, length, fingers; drain gate source bulk
 mos $plvt 2    0.35 2  rip  calb VCM  VDD
 mos $nlvt 2    0.15 1  rip  cal  VCM  VSS
 mos $plvt 5    0.35 8  rip  cal  sump VDD
@@ -558,8 +559,8 @@ mos $plvt 2    0.35 2  rin  calb VCM  VDD
 # ============================================================================
 # The input pair is split A B B A about one centre, as is the CMFB pair.
 
-mos $nlvt 10   2    8  ap   sump tail VSS
-mos $nlvt 10   2    8  an   sumn tail VSS
+mos $nlvt 10   2    8  ap   sump tail VSS     ;# half of xm1, 160 um
+mos $nlvt 10   2    8  an   sumn tail VSS     ;# half of xm2
 mos $nlvt 10   2    8  an   sumn tail VSS
 mos $nlvt 10   2    8  ap   sump tail VSS
 mos $nfet 10   1    4  tail nb   VSS  VSS
@@ -575,8 +576,8 @@ mos $nfet 2    1    2  nb   nb   VSS  VSS
 # Common-mode feedback
 # ============================================================================
 
-mos $nlvt 5    1    2  cmc  cmx  ctail VSS
-mos $nlvt 5    1    2  cmd  VCM  ctail VSS
+mos $nlvt 5    1    2  cmc  cmx  ctail VSS    ;# half of xma, 20 um
+mos $nlvt 5    1    2  cmd  VCM  ctail VSS    ;# half of xmb
 mos $nlvt 5    1    2  cmd  VCM  ctail VSS
 mos $nlvt 5    1    2  cmc  cmx  ctail VSS
 mos $nfet 8    1    2  ctail nb  VSS  VSS
@@ -689,6 +690,8 @@ save int1_core
 
 load int1 -force
 place int1_core 0 0
+
+# OTA outputs to the integrator outputs
 foreach {x from to} [list $link_p op v1p $link_n on v1n] {
     set ya [dict get $tracks $from]
     set yb [dict get $tracks $to]
@@ -696,8 +699,9 @@ foreach {x from to} [list $link_p op v1p $link_n on v1n] {
     via3 $x $ya
     via3 $x $yb
 }
-foreach net {VDD VSS ib VCM VINP VINN sump sumn v1p v1n cal rst1
-             TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} {
+
+# ports, all of the core's but op and on
+foreach net [lsearch -all -inline -not -regexp $ports {^(op|on)$}] {
     set a [lindex [dict get $spans $net] 0]
     set y [dict get $tracks $net]
     rect metal4 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$a + 0.5}] [expr {$y + 0.2}]
@@ -705,6 +709,7 @@ foreach net {VDD VSS ib VCM VINP VINN sump sumn v1p v1n cal rst1
     label $net c metal4
     port make
 }
+
 # A second GDS write in one session drops the resistors' rpm implant, so
 # both cells go out in this one file.
 save int1
