@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout test pytest signoff sine clean
+.PHONY: all setup cosim layout layout-plot test pytest signoff sine clean
 
 all: setup cosim
 
@@ -55,6 +55,9 @@ build/layout/int1.gds: layout/int1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
 	    < /dev/null > build/layout/int1.log 2>&1
 	test -f $@ || { tail -n 20 build/layout/int1.log; exit 1; }
+
+layout-plot: build/layout/int1.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/int1_layout.png -rd width=1600
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
