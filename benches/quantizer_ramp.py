@@ -7,6 +7,10 @@
 # again, so each switching point is the middle of the band between the first
 # level read high and the last read low, and its error counts the band's
 # half width too.
+#
+# A short second run checks the order of the comparator phases at every
+# strobe and scans every node for the worst excursion past either rail, since
+# a junction driven forward costs the solver iterations.
 
 import sys
 from pathlib import Path
@@ -74,7 +78,7 @@ def deck(levels, taps, root, vdd):
         "vrn   vrefn 0 {vrefn}",
         *[f"iib{i} ib{i} 0 1u" for i in range(7)],
         "vclk  clk   0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)",
-        "xclk  vdd 0 clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb lat lck ret clockgen",
+        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen",
         f"vyp   ysp   0 pwl({pwl(level_points(levels, +1))})",
         f"vyn   ysn   0 pwl({pwl(level_points(levels, -1))})",
         "* adder output impedance",
@@ -82,7 +86,7 @@ def deck(levels, taps, root, vdd):
         "ryn   ysn   yn 2k",
         f"vtp   tap_p 0 pwl({pwl(tap_points(taps, 'p', vdd))})",
         f"vtn   tap_n 0 pwl({pwl(tap_points(taps, 'n', vdd))})",
-        "xq vdd 0 vrefp vrefn tap_p tap_n yp yn p1d p1db p2 p2b lat ret",
+        "xq vdd 0 vrefp vrefn tap_p tap_n yp yn p1 p2 p1s p1sb p2s p2sb lat ret",
         "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer",
         "* DAC gates and wire on each output",
         *[f"ct{i} t{i} 0 50f" for i in range(7)],
@@ -95,6 +99,105 @@ def deck(levels, taps, root, vdd):
         ".end",
         ""]
     return "\n".join(lines)
+
+
+# adder output levels of the phase run, units: between thresholds and near them
+PHASE_LEVELS = [1.0, -1.0, 0.05, -0.05, 6.5, -6.5, 3.0, -5.0, 2.05, -3.95, 7.0, 0.0]
+
+
+def phase_deck(root, vdd, folder):
+    points = level_points(PHASE_LEVELS, +1)
+    stop = (len(PHASE_LEVELS) + 1) * TS
+    return "\n".join([
+        "rudder-sigma comparator phase order and node scan",
+        *ng.header_lines(),
+        f".include {root}/ip/quantizer.spice",
+        ".option num_threads=1 method=trap bypass=1 trtol=10",
+        "vdd   vdd   0 {vdd}",
+        "vrp   vrefp 0 {vrefp}",
+        "vrn   vrefn 0 {vrefn}",
+        *[f"iib{i} ib{i} 0 1u" for i in range(7)],
+        "vclk  clks  0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)",
+        "rclk  clks  clk 50",
+        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen",
+        f"vyp   ysp   0 pwl({pwl(points)})",
+        f"vyn   ysn   0 pwl({pwl([(t, 2 * 0.9 - v) for t, v in points])})",
+        "ryp   ysp   yp 2k",
+        "ryn   ysn   yn 2k",
+        "xq vdd 0 vrefp vrefn 0 0 yp yn p1 p2 p1s p1sb p2s p2sb lat ret",
+        "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer",
+        *[f"ct{i} t{i} 0 50f" for i in range(7)],
+        ".control",
+        f"tran 10n {stop:.6e} 0 10n",
+        f"write {folder}/quantizer_phase.raw",
+        'echo "phase_done = 1"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by name."""
+    with open(path, "rb") as raw:
+        names, count, points = [], 0, 0
+        while True:
+            line = raw.readline().decode(errors="replace")
+            if not line:
+                raise ng.SimulationError(f"{path}: no binary data")
+            if line.startswith("No. Variables"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Variables"):
+                names = [raw.readline().decode().split()[1] for _ in range(count)]
+            elif line.startswith("Binary"):
+                data = np.frombuffer(raw.read(8 * count * points), dtype=np.float64)
+                data = data.reshape(points, count)
+                return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising):
+    above = wave >= level
+    edges = np.where(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    return np.array([time[k] + (time[k + 1] - time[k]) * (level - wave[k]) / (wave[k + 1] - wave[k])
+                     for k in edges])
+
+
+def phase_figures(vectors, vdd):
+    """Worst phase margins over the strobes of the run, in ns, and the worst
+    excursion of any node past VSS or VDD after the first period, in V."""
+    time = vectors["time"]
+    half = vdd / 2
+
+    def edges(name, rising):
+        return crossings(time, vectors[f"v({name})"], half, rising)
+
+    def margin(early, late):
+        """Smallest delay from each edge of early to the nearest edge of late,
+        negative where late comes first."""
+        gaps = [(late - t)[np.argmin(abs(late - t))] for t in early[early > TS] if len(late)]
+        if not gaps:
+            raise ng.SimulationError("phase run: an edge is missing")
+        return 1e9 * min(gaps)
+
+    p1_fall, p2_fall = edges("p1", False), edges("p2", False)
+    figures = {
+        "lat_after_p2_ns": margin(p2_fall, edges("lat", True)),
+        "p2s_after_p2_ns": margin(p2_fall, edges("p2s", False)),
+        "p1s_after_p1_ns": margin(p1_fall, edges("p1s", False)),
+        "ret_after_lat_ns": margin(edges("lat", True), edges("ret", True)),
+        "lat_fall_after_ret_ns": margin(edges("ret", False), edges("lat", False)),
+    }
+    settled = time > TS
+    worst, where = 0.0, ""
+    for name, wave in vectors.items():
+        if not name.startswith("v("):
+            continue
+        past = max(-wave[settled].min(), wave[settled].max() - vdd)
+        if past > worst:
+            worst, where = past, name
+    figures["node_excursion_v"] = worst
+    return figures, where
 
 
 def switching_points(levels, bits, windows=WINDOWS):
@@ -136,6 +239,13 @@ def main():
         widest = max(widest, band)
     print(f"band_units = {widest:.4f}")
     print(f"threshold_error_units = {worst:.4f}")
+
+    folder = Path(ng.signoff_env("SIGNOFF_DIR"))
+    ng.need(ng.run("quantizer_phase", phase_deck(root, vdd, folder)), "phase_done")
+    figures, where = phase_figures(read_raw(folder / "quantizer_phase.raw"), vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"worst excursion at {where}")
 
 
 if __name__ == "__main__":
