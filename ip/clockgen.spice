@@ -20,27 +20,25 @@ xmk1p   lck    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 * ----------------------------------------------------------------------------
 * Non-overlap core
 * ----------------------------------------------------------------------------
-* Each NOR takes the other phase itself as feedback, so the gap between the
-* phases is one NOR and the four driver stages. The clock input sits at the
-* top of each pfet stack: it turns its device off first, while the phase
-* input still joins the inner node to the falling output, so that node is
-* never left floating at VDD when a gate above it rises.
+* Each NAND is the first stage of its phase driver and waits for the other
+* phase's p1b or p2b, so the gap between the phases is three stages.
+* The clock input sits at the bottom of each nfet stack: it turns off first,
+* while the phase input still joins the inner node to the rising output, so
+* that node is never left floating at VSS when a gate beside it falls.
 
-xnana   a      clk    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnanb   a      p2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnapa   na_s   clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xnapb   a      p2     na_s   VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xnbna   b      ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnbnb   b      p1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnbpa   nb_s   ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xnbpb   b      p1     nb_s   VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xnana   p1eb   p2b    na_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnanb   na_s   ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnapa   p1eb   ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnapb   p1eb   p2b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbna   p2eb   p1b    nb_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbnb   nb_s   clk    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpa   p2eb   clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbpb   p2eb   p1b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * phi1 drivers
 * ----------------------------------------------------------------------------
 
-xma1n   p1eb   a      VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma1p   p1eb   a      VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma2n   p1e    p1eb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xma2p   p1e    p1eb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xma3n   p1b    p1e    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -52,8 +50,6 @@ xma4p   p1     p1b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=
 * phi2 drivers
 * ----------------------------------------------------------------------------
 
-xmb1n   p2eb   b      VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb1p   p2eb   b      VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2n   p2e    p2eb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmb2p   p2e    p2eb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmb3n   p2b    p2e    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -93,7 +89,8 @@ xrd1n   rdb    p1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122
 xrd1p   rdb    p1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 crd     rdb    VSS    90f
 
-* p1b at the top of the pfet stack, as in the core
+* p1b turns off first, so it sits at the top of the pfet stack and the inner
+* node follows ret down rather than floating at VDD
 xrtna   ret    p1b    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtnb   ret    rdb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtpa   rt_s   p1b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
