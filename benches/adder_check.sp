@@ -49,7 +49,7 @@ vtap   tapoff 0  0
 
 vclk   clks   0  pulse(0 {vdd} {ts/2 - 0.25n} 0.5n 0.5n {ts/2 - 0.5n} {ts})
 rclk   clks   clk  50
-xclk   vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen
+xclk   vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen
 
 * ----------------------------------------------------------------------------
 * Integrator outputs and hold
@@ -105,7 +105,7 @@ btb6   tb6    0  v = {vdd} - v(t6)
 xadd   vdda 0 ib vcm vrefp vrefn v1p v1n v2p v2n t0 t1 t2 t3 t4 t5 t6
 +      tb0 tb1 tb2 tb3 tb4 tb5 tb6 yp yn p1 p1b p1e p1eb p2 p2b p2e p2eb hold adder
 
-xq     vdd 0 vrefp vrefn tapoff tapoff yp yn p1 p2 p1s p1sb p2s p2sb lat ret
+xq     vdd 0 vrefp vrefn tapoff tapoff yp yn p1 p1b p1e p2 p2b p2e ret
 +      ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6
 +      q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 quantizer
 ic0    ibc0   0  1u

@@ -30,17 +30,16 @@ iib    ib   0  1u
 * ----------------------------------------------------------------------------
 * Clock phases
 * ----------------------------------------------------------------------------
-* Edges are 0.2 ns wide and centred on the nominal times. The run starts in
-* phi1, so the auto-zero switches give the input nodes a DC path. The strobe
-* rises 0.5 ns after p2 falls, and ret falls 1 ns before the strobe does.
-vp1    p1    0  pulse({vdd} 0 {1n-0.1n}      0.2n 0.2n {156.75n-0.2n} {ts})
-vp1s   p1s   0  pulse({vdd} 0 {1.2n-0.1n}    0.2n 0.2n {156.75n-0.2n} {ts})
-vp1sb  p1sb  0  pulse(0 {vdd} {1.2n-0.1n}    0.2n 0.2n {156.75n-0.2n} {ts})
-vp2    p2    0  pulse(0 {vdd} {2n-0.1n}      0.2n 0.2n {154.25n-0.2n} {ts})
-vp2s   p2s   0  pulse(0 {vdd} {2.2n-0.1n}    0.2n 0.2n {154.25n-0.2n} {ts})
-vp2sb  p2sb  0  pulse({vdd} 0 {2.2n-0.1n}    0.2n 0.2n {154.25n-0.2n} {ts})
-vlat   lat   0  pulse(0 {vdd} {156.75n-0.1n} 0.2n 0.2n {155.75n-0.2n} {ts})
-vret   ret   0  pulse(0 {vdd} {156.75n+5n}   0.2n 0.2n {155.75n-6.2n} {ts})
+* Edges are 0.2 ns wide and centred on the nominal times, in the clock
+* generator's order. The run starts in phi1, so the auto-zero switches give
+* the input nodes a DC path. The strobe is p2b.
+vp1e   p1e   0  pulse({vdd} 0 {0.5n-0.1n}    0.2n 0.2n {157.25n-0.2n} {ts})
+vp1b   p1b   0  pulse(0 {vdd} {1n-0.1n}      0.2n 0.2n {157.25n-0.2n} {ts})
+vp1    p1    0  pulse({vdd} 0 {1.2n-0.1n}    0.2n 0.2n {157.25n-0.2n} {ts})
+vp2e   p2e   0  pulse(0 {vdd} {1.5n-0.1n}    0.2n 0.2n {154.75n-0.2n} {ts})
+vp2b   p2b   0  pulse({vdd} 0 {2n-0.1n}      0.2n 0.2n {154.75n-0.2n} {ts})
+vp2    p2    0  pulse(0 {vdd} {2.5n-0.1n}    0.2n 0.2n {154.75n-0.2n} {ts})
+vret   ret   0  pulse(0 {vdd} {161.75n-0.1n} 0.2n 0.2n {151.75n-0.2n} {ts})
 
 * ----------------------------------------------------------------------------
 * Tap and adder sources
@@ -60,7 +59,7 @@ ryn    yns   yn  2k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut   vdd vss ib yp yn tp tn p1 p2 p1s p1sb p2s p2sb lat ret q qb comparator
+xdut   vdd vss ib yp yn tp tn p1e p1 p1b p2e p2 p2b p2b ret q qb comparator
 
 * DAC driver and adder switch gates plus wire
 cq     q     0  50f

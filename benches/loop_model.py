@@ -272,7 +272,7 @@ def adder_deck():
         "* CLK falls at each k*Ts, where phi1 starts",
         f"vclk clks  0 pulse(0 {{vdd}} {ts / 2 - 0.25:.2f}n 0.5n 0.5n {ts / 2 - 0.5:.2f}n {ts:.2f}n)",
         "rclk clks  clk 50",
-        "xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen",
+        "xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen",
         f"vhold hold 0 pwl({hold})",
         "",
         f"* v1 of +-{v1} V differential, the elements all low and then all high",

@@ -78,7 +78,7 @@ def deck(levels, taps, root, vdd):
         "vrn   vrefn 0 {vrefn}",
         *[f"iib{i} ib{i} 0 1u" for i in range(7)],
         "vclk  clk   0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)",
-        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen",
+        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen",
         f"vyp   ysp   0 pwl({pwl(level_points(levels, +1))})",
         f"vyn   ysn   0 pwl({pwl(level_points(levels, -1))})",
         "* adder output impedance",
@@ -86,7 +86,7 @@ def deck(levels, taps, root, vdd):
         "ryn   ysn   yn 2k",
         f"vtp   tap_p 0 pwl({pwl(tap_points(taps, 'p', vdd))})",
         f"vtn   tap_n 0 pwl({pwl(tap_points(taps, 'n', vdd))})",
-        "xq vdd 0 vrefp vrefn tap_p tap_n yp yn p1 p2 p1s p1sb p2s p2sb lat ret",
+        "xq vdd 0 vrefp vrefn tap_p tap_n yp yn p1 p1b p1e p2 p2b p2e ret",
         "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer",
         "* DAC gates and wire on each output",
         *[f"ct{i} t{i} 0 50f" for i in range(7)],
@@ -112,19 +112,19 @@ def phase_deck(root, vdd, folder):
         "rudder-sigma comparator phase order and node scan",
         *ng.header_lines(),
         f".include {root}/ip/quantizer.spice",
-        ".option num_threads=1 method=trap bypass=1 trtol=10",
+        ".option num_threads=1 method=trap bypass=1",
         "vdd   vdd   0 {vdd}",
         "vrp   vrefp 0 {vrefp}",
         "vrn   vrefn 0 {vrefn}",
         *[f"iib{i} ib{i} 0 1u" for i in range(7)],
         "vclk  clks  0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)",
         "rclk  clks  clk 50",
-        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen",
+        "xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen",
         f"vyp   ysp   0 pwl({pwl(points)})",
         f"vyn   ysn   0 pwl({pwl([(t, 2 * 0.9 - v) for t, v in points])})",
         "ryp   ysp   yp 2k",
         "ryn   ysn   yn 2k",
-        "xq vdd 0 vrefp vrefn 0 0 yp yn p1 p2 p1s p1sb p2s p2sb lat ret",
+        "xq vdd 0 vrefp vrefn 0 0 yp yn p1 p1b p1e p2 p2b p2e ret",
         "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer",
         *[f"ct{i} t{i} 0 50f" for i in range(7)],
         ".control",
@@ -180,13 +180,15 @@ def phase_figures(vectors, vdd):
             raise ng.SimulationError("phase run: an edge is missing")
         return 1e9 * min(gaps)
 
-    p1_fall, p2_fall = edges("p1", False), edges("p2", False)
+    # auto-zero on p1e, hold on p2e, input switches on p1 and p2, strobe on p2b
+    hold_open = edges("p2e", False)
+    strobe_rise, strobe_fall = edges("p2b", True), edges("p2b", False)
     figures = {
-        "lat_after_p2_ns": margin(p2_fall, edges("lat", True)),
-        "p2s_after_p2_ns": margin(p2_fall, edges("p2s", False)),
-        "p1s_after_p1_ns": margin(p1_fall, edges("p1s", False)),
-        "ret_after_lat_ns": margin(edges("lat", True), edges("ret", True)),
-        "lat_fall_after_ret_ns": margin(edges("ret", False), edges("lat", False)),
+        "strobe_after_hold_ns": margin(hold_open, strobe_rise),
+        "inputs_after_hold_ns": margin(hold_open, edges("p2", False)),
+        "taps_after_autozero_ns": margin(edges("p1e", False), edges("p1", False)),
+        "ret_after_strobe_ns": margin(strobe_rise, edges("ret", True)),
+        "strobe_fall_after_ret_ns": margin(edges("ret", False), strobe_fall),
     }
     settled = time > TS
     worst, where = 0.0, ""

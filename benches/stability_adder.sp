@@ -39,11 +39,6 @@ vp2    p2     0  {vdd}
 vp2b   p2b    0  0
 vp2e   p2e    0  {vdd}
 vp2eb  p2eb   0  0
-vp1s   p1s    0  0
-vp1sb  p1sb   0  {vdd}
-vp2s   p2s    0  {vdd}
-vp2sb  p2sb   0  0
-vlat   lat    0  0
 vret   ret    0  0
 vhold  hold   0  0
 vtap   tapoff 0  0
@@ -57,7 +52,7 @@ vtl    tlo    0  0
 xadd   vdd 0 ib vcm vrefp vrefn vcm vcm vcm vcm thi thi thi thi tlo tlo tlo
 +      tlo tlo tlo thi thi thi thi yp yn p1 p1b p1e p1eb p2 p2b p2e p2eb hold adder
 
-xq     vdd 0 vrefp vrefn tapoff tapoff yp yn p1 p2 p1s p1sb p2s p2sb lat ret
+xq     vdd 0 vrefp vrefn tapoff tapoff yp yn p1 p1b p1e p2 p2b p2e ret
 +      ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6
 +      q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 quantizer
 ic0    ibc0   0  1u

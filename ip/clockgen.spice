@@ -3,10 +3,11 @@
 * ============================================================================
 * phi1 is CLK low and phi2 CLK high. Each phase waits for the other to fall,
 * so they never overlap. The early copies (p1e, p2e) end two inverter delays
-* ahead, for bottom-plate sampling in the adder.
+* ahead, for bottom-plate sampling in the adder. The comparators run their
+* auto-zero on p1e and their hold on p2e, their input switches on p1 and p2,
+* and their strobe on p2b, which rises one inverter after the hold opens.
 
-.subckt clockgen VDD VSS clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb
-+ lat ret lck
+.subckt clockgen VDD VSS clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck
 
 * ----------------------------------------------------------------------------
 * Input inverter and logic clock
@@ -21,7 +22,8 @@ xmk1p   lck    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 * Non-overlap core
 * ----------------------------------------------------------------------------
 * Each NAND is the first stage of its phase driver and waits for the other
-* phase's p1b or p2b, so the gap between the phases is three stages.
+* phase's p1b or p2b, so the gap between the phases is three stages, about
+* 0.35 ns at tt. The NANDs drive the w=3 stage directly.
 * The clock input sits at the bottom of each nfet stack: it turns off first,
 * while the phase input still joins the inner node to the rising output, so
 * that node is never left floating at VSS when a gate beside it falls.
@@ -58,40 +60,24 @@ xmb4n   p2     p2b    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=
 xmb4p   p2     p2b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ----------------------------------------------------------------------------
-* Comparator phases
-* ----------------------------------------------------------------------------
-* The strobe is p2 inverted, so it rises only after the hold switches open.
-* The input switches follow p1 and p2 through two inverters, so they open
-* after the auto-zero and hold switches.
-
-xml1n   lat    p2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xml1p   lat    p2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-
-xms1n   p1sb   p1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1p   p1sb   p1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2n   p1s    p1sb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2p   p1s    p1sb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3n   p2sb   p2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms3p   p2sb   p2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms4n   p2s    p2sb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms4p   p2s    p2sb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ----------------------------------------------------------------------------
 * Retiming strobe
 * ----------------------------------------------------------------------------
-* ret = p1 and a late copy of p1. It rises when the slow inverter has pulled
-* rdb down, a few nanoseconds after the strobe and past the comparators'
-* settling, and falls with p1b, ahead of p1 and so well before the strobe
-* falls. Its delay is set by the long nfet discharging rdb, a current ramp
-* steep enough that the time step cannot move the crossing.
+* ret is p1 and a late copy of p1. It rises when the long nfet has pulled rdb
+* down, about 4.8 ns after the strobe at tt (3.1 ns at ff_cold, 5.7 ns at
+* ss_cold), and falls with p1b, three stages before the strobe falls. The NOR
+* follows the rdb ramp smoothly, which keeps ret in the same place from cycle
+* to cycle. An inverter that squared rdb up snapped wherever the time step
+* fell and moved ret by up to 0.5 ns.
 
+* long nfet and crd set the delay
 xrd1n   rdb    p1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrd1p   rdb    p1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 crd     rdb    VSS    90f
 
 * p1b turns off first, so it sits at the top of the pfet stack and the inner
-* node follows ret down rather than floating at VDD
-xrtna   ret    p1b    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* node follows ret down rather than floating at VDD; the wide p1b nfet pulls
+* fourteen set-stack gates down well ahead of the strobe
+xrtna   ret    p1b    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrtnb   ret    rdb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtpa   rt_s   p1b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrtpb   ret    rdb    rt_s   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,11 +94,6 @@ cw_p2   p2   VSS 60f
 cw_p2b  p2b  VSS 60f
 cw_p2e  p2e  VSS 40f
 cw_p2eb p2eb VSS 40f
-cw_p1s  p1s  VSS 40f
-cw_p1sb p1sb VSS 40f
-cw_p2s  p2s  VSS 40f
-cw_p2sb p2sb VSS 40f
-cw_lat  lat  VSS 40f
 cw_ret  ret  VSS 40f
 
 .ends clockgen

@@ -2,26 +2,26 @@
 * comparator.spice            auto-zeroed quantizer comparator
 * ============================================================================
 
-.subckt comparator VDD VSS ib yp yn tp tn p1 p2 p1s p1sb p2s p2sb lat ret q qb
+.subckt comparator VDD VSS ib yp yn tp tn p1e p1 p1b p2e p2 p2b lat ret q qb
 
 * ----------------------------------------------------------------------------
 * Input sampling
 * ----------------------------------------------------------------------------
-* The clock generator derives p1s and p2s from p1 and p2 through two
-* inverters, so the input switches open after the auto-zero and hold switches
-* and their charge is never stored.
+* The input switches run on p1 and p2, two inverters after the auto-zero
+* (p1e) and hold (p2e) phases, so they open after those switches and their
+* charge is never stored.
 
 * tap switches
-xstpn  tp   p1s  ap    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xstpp  tp   p1sb ap    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xstnn  tn   p1s  an    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xstnp  tn   p1sb an    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xstpn  tp   p1   ap    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xstpp  tp   p1b  ap    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xstnn  tn   p1   an    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xstnp  tn   p1b  an    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * adder switches
-xsypn  yp   p2s  ap    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xsypp  yp   p2sb ap    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xsynn  yn   p2s  an    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xsynp  yn   p2sb an    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xsypn  yp   p2   ap    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xsypp  yp   p2b  ap    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xsynn  yn   p2   an    VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xsynp  yn   p2b  an    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * input capacitors
 xcp    ap  gp  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -45,15 +45,16 @@ xlxp   dp    dn  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.6  l=1    ad=0.464 
 xlxn   dn    dp  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.6  l=1    ad=0.464  as=0.464  pd=3.78  ps=3.78
 
 * auto-zero switches
-xazp   gp    p1  dp    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xazn   gn    p1  dn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xazp   gp    p1e dp    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xazn   gn    p1e dn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * output hold for the latch
 * The latch sees the preamplifier through these switches only in phi2, so the
 * input switch charge at the end of phi2 and the latch reset kick never reach
-* it, and the auto-zero in phi1 may start while the latch resolves.
-xhp    dp    p2  hp    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xhn    dn    p2  hn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* it, and the auto-zero in phi1 may start while the latch resolves. The
+* strobe (p2b in the quantizer) rises one inverter after they open.
+xhp    dp    p2e hp    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xhn    dn    p2e hn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xchp   hp    VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xchn   hn    VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
@@ -77,11 +78,12 @@ xrsn   sn    lat VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218
 * ----------------------------------------------------------------------------
 * Retiming latch
 * ----------------------------------------------------------------------------
-* The StrongARM settles 1 to 6 ns after the strobe, later the closer the input
-* is to its threshold. That spread moved the DAC edges by 0.36 ns rms and set
-* an in-band floor near 78 dB, so the outputs change only when ret rises, a
-* few nanoseconds after the strobe, when every comparator has settled. ret
-* falls before the strobe does, so the latch never sees the StrongARM reset.
+* The StrongARM settles 1.5 to 6 ns after the strobe, later the closer the
+* input is to its threshold. That spread moved the DAC edges by 0.36 ns rms
+* and set an in-band floor near 78 dB, so the outputs change only when ret
+* rises, a few nanoseconds after the strobe, when every comparator has
+* settled. ret falls before the strobe does, so the latch never sees the
+* StrongARM reset.
 
 * set stacks, each StrongARM output at the bottom
 * With ret at the top, ret only ever joins the inner node to q or qb, and a

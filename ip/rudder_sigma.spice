@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 
 xbias VDD VSS IBIAS ib_int1 ib_int2 ib_add ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 bias
-xclk  VDD VSS CLK p1 p1b p1e p1eb p2 p2b p2e p2eb p1s p1sb p2s p2sb lat ret lck clockgen
+xclk  VDD VSS CLK p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen
 
 * ----------------------------------------------------------------------------
 * Loop filter
@@ -28,7 +28,7 @@ xadd  VDD VSS ib_add VCM VREFP VREFN v1p v1n v2p v2n T0 T1 T2 T3 T4 T5 T6 tb0 tb
 * Quantizer and DAC
 * ----------------------------------------------------------------------------
 
-xq    VDD VSS VREFP VREFN tap_p tap_n yp yn p1 p2 p1s p1sb p2s p2sb lat ret
+xq    VDD VSS VREFP VREFN tap_p tap_n yp yn p1 p1b p1e p2 p2b p2e ret
 +     ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6
 +     T0 T1 T2 T3 T4 T5 T6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer
 xdac  VDD VSS VREFP VREFN T0 T1 T2 T3 T4 T5 T6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
