@@ -50,9 +50,10 @@ xazn   gn    p1e dn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218
 
 * output hold for the latch
 * The latch sees the preamplifier through these switches only in phi2, so the
-* input switch charge at the end of phi2 and the latch reset kick never reach
-* it, and the auto-zero in phi1 may start while the latch resolves. The
-* strobe (p2b in the quantizer) rises one inverter after they open.
+* input switch charge at the end of phi2 never reaches it, and the auto-zero
+* in phi1 may start while the latch resolves. The strobe (p2b in the
+* quantizer) rises one inverter after they open and falls one inverter after
+* they close, and the preamplifier settles the reset kick out in phi2.
 xhp    dp    p2e hp    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xhn    dn    p2e hn    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xchp   hp    VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -86,10 +87,11 @@ xrsn   sn    lat VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218
 * StrongARM reset.
 
 * set stacks, each StrongARM output at the bottom
-* With ret at the top, ret only ever joins the inner node to q or qb, and a
-* StrongARM output that falls while ret is low kicks a node that the reset
-* has just tied to VSS. With the outputs at the top, their gates faced a node
-* that swung rail to rail with ret, and that kick decided the StrongARM.
+* With ret at the top, ret only joins the inner node to q or qb. A StrongARM
+* output that falls while ret is low kicks a node that the reset has just
+* tied to VSS, to about -0.1 V. With the outputs at the top, their gates
+* faced a node that ret swung rail to rail, and that kick decided the
+* StrongARM.
 xsqn   qb    ret   dqb   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xsqo   dqb   sp    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xsbn   q     ret   dq    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
