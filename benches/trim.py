@@ -76,7 +76,7 @@ def calibration_deck(root, vdd, vcm):
         ""])
 
 
-def gain_deck(code):
+def gain_deck(code, vcm):
     return "\n".join([
         "rudder-sigma integrator gains at the trim code",
         *ng.header_lines(),
@@ -116,6 +116,9 @@ def gain_deck(code):
         "xc1n v1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
         "xc2p v2p vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
         "xc2n v2n vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
+        "* The servos are open during source stepping, so a DC solve from zero",
+        "* can leave int2 at a rail in some mismatch samples.",
+        f".nodeset v(v1p)={vcm} v(v1n)={vcm} v(v2p)={vcm} v(v2n)={vcm}",
         ".control",
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let h1 = abs((v(v1p) - v(v1n))/(v(vinp) - v(vinn)))",
@@ -136,7 +139,7 @@ def main():
     cal = ng.run("calibration", calibration_deck(root, vdd, vcm))
     cycles, code, int1_swing, adder_swing = ng.need(
         cal, "cal_cycles", "code", "int1_swing_v", "adder_swing_v")
-    gains = ng.run("gains", gain_deck(int(round(code))))
+    gains = ng.run("gains", gain_deck(int(round(code)), vcm))
     tau1, tau2 = ng.need(gains, "tau1", "tau2")
     if not (math.isfinite(tau1) and math.isfinite(tau2)):
         raise ng.SimulationError("integrator gain is not finite")

@@ -180,3 +180,26 @@ At the crossing of slow transistors at 85 °C and 1.7 V with res and cap low (``
 ===================================================================
 
 ``make dac-spur`` (2026-12-23) ran the loop model with drawn blocks at code 20 and 200 seeded element draws at each sigma, a −6 dBFS tone at 15.7 kHz in 32,768 samples. With matched elements the largest in-band bin outside the tone is −99.6 dBc. At 0.021 % per resistor the median spur is −91.4 dBc, the 99th percentile −83.0 dBc and the worst −82.0 dBc, with 11 draws above −85 dBc. At 0.022 %, the drawn resistor's coefficient, they are −90.8, −82.3 and −80.1 dBc, with 14 draws above. The plan's sizing holds the median, not the tail. A 99th percentile at −85 dBc needs about 0.017 % per resistor, 1.6 times the element area (about 0.25 mm² more DAC), or element shuffling. Not fixed. It stands in the pending list.
+
+
+20. A doubled truncation tolerance costs 4 dB of SNDR
+=====================================================
+
+With ``xtrtol`` at 14 instead of 7, the first 20 cycles after reset release took 23 % fewer Newton iterations and gave the same codes for 83 cycles. A whole sine run at tt with that setting (``signoff sim`` on 2026-12-23, the circuit before the leaner comparator) read 80.88 dB, against 84.99 dB at 7 in the clean-clone CI run of the same circuit, with the same code (26) and calibration time (60.1 cycles). The tolerance stays at 7.
+
+
+21. The leaner comparator's first cuts
+======================================
+
+The comparator went from 63 to 37 MOSFETs and the clock generator from 72 to 30 (``signoff sim`` runs of quantizer_ramp, cpu and trim on 2026-12-23). Four cuts failed on the way.
+
+- The retiming strobe 3 ns after the clock edge let the outputs switch on partial decisions. Once the strobe waits for the hold switches, the StrongARM fires on the hold capacitors alone, which have lost about 80 mV of common mode to switch charge and the strobe kick, and it needed up to 4 ns even at 0.5 unit. The inner-node reset pfets were removed, which lets the latch resolve about 1 ns sooner, and ret moved to about 5 ns.
+- Set stacks with the StrongARM output on top repeated the previous decision near threshold, because the output's gate faced a node that ret swung rail to rail and that kick decided the latch. The output now drives the bottom device.
+- An inverter squaring ret after its slow ramp moved the edge by up to 0.5 ns from cycle to cycle at tt, wherever the time step fell. A NOR with p1b follows the ramp smoothly instead.
+- The node scan first ran with the ramp deck's loose truncation tolerance (trtol 10), and 1 ns steps across the output flip put a set-stack node 0.5 V above VDD. With the default tolerance the worst node is 0.075 V past a rail, so the phase deck keeps the default.
+
+
+22. A trim sample left int2 at a rail
+=====================================
+
+The 30-sample trim run at ss_hot (``signoff sim signoff/rudder_sigma.toml trim --corner ss_hot --samples 30``, 2026-12-23) read an rc2 error of 765.8 % in sample 24. Its gain deck had found no DC solution by gmin or source stepping, and the transient start that ngspice falls back on held the servo inductors open, so int2 sat with v2p at 0.08 V and v2n at 1.64 V. The gain deck now sets v1 and v2 to VCM with .nodeset, and the same sample converges at once to 2.17 µs, the value of the other samples.

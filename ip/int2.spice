@@ -98,6 +98,17 @@ xc57 top m5 int2_cap8
 xs5n m5  b5  out VSS sky130_fd_pr__nfet_01v8_lvt w=25.6  l=0.15 ad=7.424  as=7.424  pd=51.78 ps=51.78
 xs5p m5  bb5 out VDD sky130_fd_pr__pfet_01v8_lvt w=51.2  l=0.35 ad=14.848 as=14.848 pd=102.98 ps=102.98
 
+* plate coupling outside the kit model, 4.6 fF a unit
+* int1's drawn bank extracts this between the plates of every unit. C2 is
+* not drawn yet and must track C1 under int1's code, so it carries the same.
+cef  top out 474f
+ce0  top m0  9.2f
+ce1  top m1  18.4f
+ce2  top m2  36.8f
+ce3  top m3  73.6f
+ce4  top m4  147.2f
+ce5  top m5  294.4f
+
 .ends int2_bank
 
 * ----------------------------------------------------------------------------
