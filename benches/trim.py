@@ -13,15 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run as ng  # noqa: E402
 
 TS = 312.5e-9
+RAMP = 0.5e-6
 RELEASE = 2e-6
-STOP = RELEASE + 66 * TS
+CAL_PERIODS = 66
 TAU1 = 38.0e3 * 14.0e-12          # nominal Rin * C1
 TAU2 = 160e3 * 14.0e-12           # nominal R2 * C2
 TRIM_BITS = 6
 FREQUENCY = 10e3
 
 
-def calibration_deck(root, vdd, vcm):
+def calibration_deck(root, vdd, vcm, release=RELEASE):
+    stop = release + CAL_PERIODS * TS
+    first = release + 5 * TS
     return "\n".join([
         "rudder-sigma calibration",
         *ng.header_lines(),
@@ -29,14 +32,14 @@ def calibration_deck(root, vdd, vcm):
         f".include {root}/ip/rudder_sigma.spice",
         ".option num_threads=1 method=trap bypass=1 klu",
         f'.model rs_cal_logic d_cosim simulation="{root}/build/cosim/rs_cal_cosim.so"',
-        "vdd  vdd   0 pwl(0 0 0.5u {vdd})",
+        f"vdd  vdd   0 pwl(0 0 {RAMP} {{vdd}})",
         "vcm  vcm   0 {vcm}",
         "vrp  vrefp 0 {vrefp}",
         "vrn  vrefn 0 {vrefn}",
         "iib  0 ibias {ibias}",
         "vclk clks  0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)",
         "rclk clks  clk 50",
-        f"vrst rstn  0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
+        f"vrst rstn  0 pwl(0 0 {release} 0 {release + 1e-9} {{vdd}})",
         "rinp vcm   vinp 50",
         "rinn vcm   vinn 50",
         "x1 vdd 0 vinp vinn vcm vrefp vrefn ibias clk rstn",
@@ -45,32 +48,37 @@ def calibration_deck(root, vdd, vcm):
         "set xtrtol=7",
         "save v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"
         " v(x1.v1p) v(x1.v1n) v(x1.yp) v(x1.yn) v(vcm)",
-        f"tran 1n {STOP} 0 10n",
+        f"tran 1n {stop} 0 10n",
         f"let half = {vdd / 2}",
         "meas tran t_ready when v(ready)=half rise=1",
-        f"let cycles = (t_ready - {RELEASE})/{TS}",
+        f"let cycles = (t_ready - {release})/{TS}",
         'echo "cal_cycles = $&cycles"',
-        f"meas tran b0 find v(trim0) at={STOP - 20e-9}",
-        f"meas tran b1 find v(trim1) at={STOP - 20e-9}",
-        f"meas tran b2 find v(trim2) at={STOP - 20e-9}",
-        f"meas tran b3 find v(trim3) at={STOP - 20e-9}",
-        f"meas tran b4 find v(trim4) at={STOP - 20e-9}",
-        f"meas tran b5 find v(trim5) at={STOP - 20e-9}",
+        f"meas tran b0 find v(trim0) at={stop - 20e-9}",
+        f"meas tran b1 find v(trim1) at={stop - 20e-9}",
+        f"meas tran b2 find v(trim2) at={stop - 20e-9}",
+        f"meas tran b3 find v(trim3) at={stop - 20e-9}",
+        f"meas tran b4 find v(trim4) at={stop - 20e-9}",
+        f"meas tran b5 find v(trim5) at={stop - 20e-9}",
         "let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)"
         " + 16*(b4 gt half) + 32*(b5 gt half)",
         'echo "code = $&code"',
-        f"meas tran v1p_max max v(x1.v1p) from={RELEASE} to=t_ready",
-        f"meas tran v1p_min min v(x1.v1p) from={RELEASE} to=t_ready",
-        f"meas tran v1n_max max v(x1.v1n) from={RELEASE} to=t_ready",
-        f"meas tran v1n_min min v(x1.v1n) from={RELEASE} to=t_ready",
-        f"meas tran yp_max max v(x1.yp) from={RELEASE} to=t_ready",
-        f"meas tran yp_min min v(x1.yp) from={RELEASE} to=t_ready",
-        f"meas tran yn_max max v(x1.yn) from={RELEASE} to=t_ready",
-        f"meas tran yn_min min v(x1.yn) from={RELEASE} to=t_ready",
+        f"meas tran v1p_max max v(x1.v1p) from={release} to=t_ready",
+        f"meas tran v1p_min min v(x1.v1p) from={release} to=t_ready",
+        f"meas tran v1n_max max v(x1.v1n) from={release} to=t_ready",
+        f"meas tran v1n_min min v(x1.v1n) from={release} to=t_ready",
+        f"meas tran yp_max max v(x1.yp) from={release} to=t_ready",
+        f"meas tran yp_min min v(x1.yp) from={release} to=t_ready",
+        f"meas tran yn_max max v(x1.yn) from={release} to=t_ready",
+        f"meas tran yn_min min v(x1.yn) from={release} to=t_ready",
         f"let int1_swing = max(max(v1p_max - {vcm}, {vcm} - v1p_min), max(v1n_max - {vcm}, {vcm} - v1n_min))",
         f"let adder_swing = max(max(yp_max - {vcm}, {vcm} - yp_min), max(yn_max - {vcm}, {vcm} - yn_min))",
         'echo "int1_swing_v = $&int1_swing"',
         'echo "adder_swing_v = $&adder_swing"',
+        "* adder common mode at the start of the first decision period",
+        f"meas tran yp_first avg v(x1.yp) from={first - 20e-9} to={first}",
+        f"meas tran yn_first avg v(x1.yn) from={first - 20e-9} to={first}",
+        f"let cm_first = 1000*((yp_first + yn_first)/2 - {vcm})",
+        'echo "adder_cm_first_mv = $&cm_first"',
         ".endc",
         ".end",
         ""])

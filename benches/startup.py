@@ -1,0 +1,39 @@
+# ============================================================================
+# startup.py                   calibration with reset released at power-up
+# ============================================================================
+# Runs the power-up calibration with RST_N released as the supply ramp ends,
+# then takes both integrator gains at the code it loads, as the trim bench
+# does after its 2 us reset.
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_run as ng  # noqa: E402
+import trim  # noqa: E402
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    vdd = float(ng.signoff_env("SIGNOFF_VDD"))
+    vcm = float(ng.signoff_env("SIGNOFF_VCM"))
+    cal = ng.run("calibration_early", trim.calibration_deck(root, vdd, vcm, release=trim.RAMP))
+    cycles, code, cm_first = ng.need(cal, "cal_cycles", "code", "adder_cm_first_mv")
+    gains = ng.run("gains_early", trim.gain_deck(int(round(code))))
+    tau1, tau2 = ng.need(gains, "tau1", "tau2")
+    if not (math.isfinite(tau1) and math.isfinite(tau2)):
+        raise ng.SimulationError("integrator gain is not finite")
+    print(f"code = {int(round(code))}")
+    print(f"cal_cycles = {cycles:.2f}")
+    print(f"adder_cm_first_mv = {cm_first:.1f}")
+    print(f"rc1_error_pct = {100 * (tau1 / trim.TAU1 - 1):.3f}")
+    print(f"rc2_error_pct = {100 * (tau2 / trim.TAU2 - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ng.SimulationError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
