@@ -20,7 +20,7 @@ def main():
     vcm = float(ng.signoff_env("SIGNOFF_VCM"))
     cal = ng.run("calibration_early", trim.calibration_deck(root, vdd, vcm, release=trim.RAMP))
     cycles, code, cm_first = ng.need(cal, "cal_cycles", "code", "adder_cm_first_mv")
-    gains = ng.run("gains_early", trim.gain_deck(int(round(code))))
+    gains = ng.run("gains_early", trim.gain_deck(int(round(code)), vcm))
     tau1, tau2 = ng.need(gains, "tau1", "tau2")
     if not (math.isfinite(tau1) and math.isfinite(tau2)):
         raise ng.SimulationError("integrator gain is not finite")

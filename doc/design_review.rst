@@ -141,4 +141,4 @@ C2 equals C1 (14.0 pF, the same bank) because binary weights in whole units of t
 
 The banks span 0.63 to 1.41 of 14.0 pF (C1 = 102 + 2·code units and C2 = 103 + 2·code units of an 86.9 fF cell) instead of 0.72 to 1.42. The codes that put int1 on nominal run from about −3 at ss_hot to 54 at ff_cold, and each five-bit search saturates at its ends, so the range was moved down and widened. int2 has one unit more than int1 to centre its error over the corners.
 
-Each comparator holds its decision in a retiming latch that opens a few nanoseconds after the strobe, on a strobe copy delayed by six inverters in the clock generator. The set-reset latch alone let the DAC edges follow the comparator's settling time, which depends on its overdrive, and that set an in-band floor near 78 dB.
+Each comparator holds its decision in a cross-coupled output pair that two-nfet stacks set from the StrongARM outputs while ret is high, about 5 ns after the strobe. ret comes from one slow inverter and a NOR with p1b in the clock generator. Outputs that changed as soon as the latch settled followed its overdrive-dependent settling time, and that set an in-band floor near 78 dB.

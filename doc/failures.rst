@@ -203,3 +203,15 @@ The comparator went from 63 to 37 MOSFETs and the clock generator from 72 to 30 
 =====================================
 
 The 30-sample trim run at ss_hot (``signoff sim signoff/rudder_sigma.toml trim --corner ss_hot --samples 30``, 2026-12-23) read an rc2 error of 765.8 % in sample 24. Its gain deck had found no DC solution by gmin or source stepping, and the transient start that ngspice falls back on held the servo inductors open, so int2 sat with v2p at 0.08 V and v2n at 1.64 V. The gain deck now sets v1 and v2 to VCM with .nodeset, and the same sample converges at once to 2.17 µs, the value of the other samples.
+
+
+23. Stack fixes in the DAC and the adder save no iterations
+===========================================================
+
+The DAC's force gates and the adder's control gates were reordered so that each inner stack node has a path to a rail, and four low-threshold clamps from the adder outputs to VCM held yn above VSS at the adder's limit (scratch decks and ``signoff sim`` runs on 2026-12-23). At ff_cold with ideal phases the worst adder node fell from 181.5 mV to 36.1 mV above VDD and the worst DAC node from −230.2 mV to −9.3 mV, and the block iterations fell by 3 to 6 %. In the whole circuit the same 20 periods after reset release took 47,567 iterations against 45,440, with 16 more MOSFETs, and the clamps lowered β from 0.99939 to 0.99924 at tt and from 0.99886 to 0.99833 at ss_hot. The excursions do not set the iteration count at ff_cold, so these changes were not kept. Only the larger CMFB refresh capacitors of the same work are in the adder (note 24). The DAC and adder stack nodes stay as measured in note 17, and yn still reaches about −46 mV at the adder's limit at tt.
+
+
+24. The adder's common mode at an early reset release
+=====================================================
+
+With hold high from power-up at ss_cold, the adder's output common mode stayed about 750 mV high for three periods and shrank by 0.73 a period, because the 3 µm refresh capacitors share little charge with the 5 µm sense capacitors. With reset released as a 0.5 µs supply ramp ends, the first calibration decision came with the common mode 211 mV high, and the calibration still loaded the right code. Refresh capacitors equal to the sense capacitors bring the error to about 21 mV at ss_cold and 24 mV at ff_cold at the first decision, and the startup bench holds that case with its own rows. A 7 µm capacitor settled faster but doubles again the load that joins the outputs next to the strobe, so it was not used.

@@ -54,10 +54,12 @@ xskn    sn     cm     VSS    VSS  sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 
 xccp    cm     yp     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccn    cm     yn     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* refresh capacitors, charged to VCM - vbn in phi2 and shared in phi1, so
-* the output common mode settles to VCM within a few cycles
-xcsp    sbp    scp    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcsn    sbn    scn    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* refresh capacitors, charged to VCM - vbn in phi2 and shared in phi1
+* Equal to the sense capacitors, they halve the common-mode error a cycle,
+* so with reset released as the supply settles it is about 20 mV at the
+* first trial.
+xcsp    sbp    scp    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn    sbn    scn    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsan    scp    p2     VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap    scp    p2b    VCM    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbn    scn    p2     VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
