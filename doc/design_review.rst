@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - The drawn 5.73 um resistor has a coefficient of 3.7%, not 3.55%.
      - Minor
      - None in the element; the Monte Carlo prints the yield at 0.022% too.
-     - DAC spur-yield Monte Carlo (*waits*).
+     - ``make dac-spur``, outside CI, 200 draws at 0.021 % and 0.022 %. The 99th percentile is −83.0 and −82.3 dBc, so the item is open.
    * - R20
      - The minimax fit left out OTA1's lag.
      - Serious
@@ -142,3 +142,50 @@ C2 equals C1 (14.0 pF, the same bank) because binary weights in whole units of t
 The banks span 0.63 to 1.41 of 14.0 pF (C1 = 102 + 2·code units and C2 = 103 + 2·code units of an 86.9 fF cell) instead of 0.72 to 1.42. The codes that put int1 on nominal run from about −3 at ss_hot to 54 at ff_cold, and each five-bit search saturates at its ends, so the range was moved down and widened. int2 has one unit more than int1 to centre its error over the corners.
 
 Each comparator holds its decision in a cross-coupled output pair that two-nfet stacks set from the StrongARM outputs while ret is high, about 5 ns after the strobe. ret comes from one slow inverter and a NOR with p1b in the clock generator. Outputs that changed as soon as the latch settled followed its overdrive-dependent settling time, and that set an in-band floor near 78 dB.
+
+
+3. Review of the whole circuit
+==============================
+
+A later review ran the whole circuit as built, profiled its run time and read every block's netlist. The following table gives its six findings with the fix and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - The sine run and the top run at ff_cold fit their limits on one host and time out on another, so the CI verdict depends on the host.
+     - Serious
+     - Comparator from 63 to 37 MOSFETs and clock generator from 72 to 30, with fewer serial edges a cycle and no RC delay ramp. A doubled truncation tolerance cost 4 dB and was not kept.
+     - cpu bench rows ``device_evals_tt`` (0.5 million) and ``device_evals_ff_cold`` (1.0 million). With int1 extracted they read 0.618 and 0.976 million, so the typical row is open.
+   * - R25
+     - The model in model_agreement is built from the trim code, not from block simulations.
+     - Serious
+     - One characterisation for the model and top benches.
+     - Not covered yet. It stands in the pending list.
+   * - R26
+     - The model and the transistors part in overload, and the model's DC range has little margin.
+     - Serious
+     - Model bench DC runs at ±0.707 FS from the release state.
+     - Not covered yet. It stands in the pending list.
+   * - R27
+     - The strobe rose before the hold switches opened.
+     - Minor
+     - The strobe is p2b, one inverter after the hold phase p2e, and the input switches run on p1 and p2, two inverters after p1e and p2e.
+     - Quantizer ramp rows ``strobe_after_hold``, ``inputs_after_hold``, ``taps_after_autozero``, ``retime_after_strobe`` and ``retime_before_reset`` at ss_cold and ff_cold, with ``quantizer_threshold``.
+   * - R28
+     - The adder's common mode starts near VDD and settles in about 25 cycles.
+     - Minor
+     - Refresh capacitors equal to the sense capacitors. Reset may be released as soon as the supply has settled.
+     - startup bench rows ``startup_rc1_trim``, ``startup_rc2_trim`` and ``startup_adder_cm`` at ss_cold and ff_cold, reset released at the end of a 0.5 µs supply ramp.
+   * - R29
+     - Stack nodes are driven past the rails.
+     - Minor
+     - Clock generator and comparator stacks reordered. The DAC and adder stack fixes saved no iterations and lowered β, so they were not kept.
+     - Quantizer ramp row ``node_excursion`` (0.3 V) at ss_cold and ff_cold for the clock generator and comparators. The DAC and adder nodes are not covered.
+

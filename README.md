@@ -20,55 +20,45 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from a `.ci/run` on a fresh clone of this landing's circuit, started on 2026-12-22 at 00:05 UTC, on the schematic with estimated wire loads unless the line says model. No layout is drawn yet, so no figure is extracted. That run gave the sine bench 110 minutes and the top benches 100 minutes; the landed configuration gives them 80 and 75 minutes (section 1.1). Every miss stands in `signoff/pending` with its reason, so a run ends in SIGNOFF OPEN.
+The figures below come from `signoff sim` runs of single benches on 2026-12-23, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2) wherever the line says so. The clean-clone `.ci/run` of this circuit reports every row at every corner in build/signoff/rudder_sigma/report.json, and every miss stands in `signoff/pending` with its reason.
 
-A second `.ci/run` on a fresh clone, started on 2026-12-23 at 07:07 UTC with the landed limits (80 and 75 minutes) and the same circuit, ended in SIGNOFF OPEN after 95 minutes and gave the same figures at tt, ss_cold and ss_hot, except the CPU time a cycle (6.4 s at tt and 5.1 s at ss_cold); its sine run and top run at ff_cold timed out, as the pending list says.
+The following table lists the rows that changed with the leaner comparator, the drawn int1 and the adder's start-up.
 
-The following table lists each row with its figure at each corner.
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| sine_sndr, whole circuit | ≥ 78 dB | 72.5 at tt, missed | sine bench, int1 drawn, before the larger refresh capacitors |
+| dc_transfer, model_agreement, cal_cycles at ff_cold | ≤ 2 % FS, ≤ 1 % FS, ≤ 100 | 0.134, 0.446, 60.1 | top bench, int1 drawn, before the larger refresh capacitors |
+| rc1_trim, rc2_trim, 5 samples | ±5 % | ss_hot −1.93 to 1.78 and −4.04 to −0.36, ff_cold 0.11 to 0.29 and 1.28 to 1.37 | trim bench, int1 drawn |
+| startup_rc1_trim, startup_rc2_trim, startup_adder_cm (own rows) | ±5 %, ±5 %, ≤ 50 mV | −0.12, −1.20, 33 at ss_cold | startup bench |
+| device_evals_tt (own row) | ≤ 0.5 million | 0.618 (614.6 iterations a cycle, 1006 MOSFETs), missed | cpu bench, int1 drawn |
+| device_evals_ff_cold (own row) | ≤ 1.0 million | 0.933 (927 iterations a cycle, 1006 MOSFETs) | cpu bench, int1 drawn |
+| quantizer_threshold (own row) | ≤ 0.1 unit | 0.045 at ss_cold, 0.019 at ff_cold | quantizer ramp, before the comparator merge with the drawn int1, which it does not include |
+| int1_trim_reach (own row, int1 configuration) | ≥ 2 codes | 21.16 tt, 6.29 ss_cold, 2.07 ss_hot, 12.74 ff_cold | int1 reach bench on the extracted core |
+| ota1_ugb, ota1_gain, int1_noise | ≥ 8 MHz, ≥ 50 dB, ≤ 20 µV | tt 11.55, 66.71, 13.21 | ota1 and int1_noise benches on the extracted int1 |
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| sine_sndr, whole circuit | ≥ 78 dB | 84.99 (107 min run) | | | | open in CI (run time) |
-| dc_transfer, whole circuit | ≤ 2 % FS | 0.22 | 0.40 | 0.40 | not finished in 100 min | open |
-| model_agreement, model against whole circuit | ≤ 1 % FS | 0.22 | 0.45 | 0.45 (see below) | not finished in 100 min | open |
-| cal_cycles, whole circuit | ≤ 100 | 60.1 | 60.1 | 60.1 | not finished in 100 min | open |
-| power, whole circuit | ≤ 1.2 mW | 0.850 | | | | met |
-| rc1_trim, 5 samples | ±5 % | −0.50 to −0.37 | −0.33 to −0.19 | −1.60 to 0.21 | −0.64 to 0.36 | met |
-| rc2_trim, 5 samples | ±5 % | −0.30 to −0.23 | −0.70 to −0.64 | −3.06 to −1.26 | 1.09 to 2.06 | met |
-| sndr, model, 5 samples | ≥ 78 dB | 83.55 to 84.06 | 83.82 to 84.67 | 82.55 to 83.90 | 83.48 to 85.08 | met |
-| sndr_typical (stretch), model | ≥ 82 dB | 83.55 | | | | met |
-| int1_noise | ≤ 20 µV | 13.4 | 12.4 | 15.7 | 11.1 | met on the schematic |
-| ota1_ugb | ≥ 8 MHz | 11.8 | 12.5 | 9.7 | 15.0 | met on the schematic |
-| ota1_gain | ≥ 50 dB | 66.8 | 68.0 | 66.8 | 66.7 | met on the schematic |
-| pm_int1_dm, pm_int1_cm | ≥ 55° | 100.1, 79.6 | 102.5, 93.9 | 104.8, 84.1 | 96.1, 75.9 | met |
-| pm_int2_dm, pm_int2_cm | ≥ 55° | 78.7, 64.5 | 91.9, 78.4 | 82.5, 68.2 | 75.4, 61.7 | met |
-| pm_adder_dm, pm_adder_cm | ≥ 55° | 92.9, 88.8 | 107.7, 92.8 | 99.3, 90.9 | 89.3, 87.6 | met |
-| int1_offset (stretch), 30 samples | σ ≤ 2 mV | 1.43 | | | | met |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | 241.9, 0.116, 0 | | | | met |
-| quantizer_threshold (own row) | ≤ 0.1 unit | | 0.032 | | 0.045 | met |
+The sine figure fell from 84.99 dB (clean-clone CI run of 2026-12-22) with a third harmonic near −72 dBc. The same bench read 73.72 dB with int1 on its schematic, 80.33 dB with the earlier comparator and clock generator and int1 drawn, and 79.45 dB with the earlier comparator and int1 on its schematic, so both the leaner comparator and the int2 CMFB change (doc/crossings.rst) cost SNDR, and their cause is not found. Output drivers after the comparators' retiming pair did not help (72.45 dB). The failure notes give the runs.
 
-The model bench runs the loop model with the block values that short simulations give at each corner and mismatch sample (DAC element currents, line RC, both time constants over the bank and the code the calibration would load, OTA1's bandwidth, int1's noise and the block limits). Its out-of-band gain is 2.23 to 2.38 over the corners, and the −3 dBFS runs from reset and from the calibration release state stay bounded, with the adder at its output limit (about 25 units) for a few periods at the slow corners. It leaves out comparator offsets, int2's lag, adder settling and every noise source but int1's front end and the 20 ps of clock jitter.
-
-In that run the model agreement at ss_hot read 27.7 % FS, because the post script then took the drawn capacitors at the loaded code, which put int1 at 0.7 of nominal. The script now scales both integrators to the corner that the code implies, and run again on the same records it reads 0.45 % at ss_hot and ss_cold and 0.22 % at tt.
-
-The calibration loads code 25 at tt, 9 at ss_cold, 4 to 5 at ss_hot and 56 to 57 at ff_cold (trim bench), clear of both ends of the bank (0 to 62). In its first trial at ff_cold the adder reaches 0.32 V per side and int1 0.463 V per side, above the plan's 0.25 V and 0.45 V, which stands open.
+The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at the 99th percentile at 0.021 % per resistor, against −85 dBc. The crossings of the corners are in doc/crossings.rst. The 30-sample trim run at ss_hot on the circuit before the leaner comparator read rc1 −1.98 to 1.72 % and rc2 −3.06 to 0.43 % but for one sample whose gain deck had no DC solution (failure note 22).
 
 ### 1.1 Run time
 
-The whole circuit takes 6.1 s of CPU a clock cycle at tt and 5.5 s at ss_cold in ngspice on one thread (the cpu bench, 20 cycles after reset release, with eight simulations sharing the machine). The top runs (544 cycles) took 54 to 61 minutes at tt, ss_cold and ss_hot and did not finish in 100 minutes at ff_cold, and the sine run (1,126 cycles) took 107 minutes. The planted faults run after the benches, and a CI run must end within two hours, so the landed limits are 80 minutes for the sine run and 75 minutes for the top runs. The sine row, met at 84.99 dB in that run, and the top run at ff_cold therefore stand open in CI until the circuit simulates faster.
+The whole circuit costs 614.6 Newton iterations a clock cycle at tt and 927 at ff_cold with 1006 MOSFETs (cpu bench, int1 drawn), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The top run at ff_cold took 48 minutes on this host with eight simulations sharing it, inside its 75-minute limit, and the sine run about 25 minutes with three others. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
-Looser simulator settings and a lighter clock generator were tried on the first 20 cycles after reset release (`signoff sim` runs on 2026-12-23). The charge tolerance that cuts that run's Newton iterations by 29 % (24,773 to 17,684) lowers the sine figure to 79.87 dB (chgtol 1e-13; 55.64 dB at 1e-12, against 84.99 dB with the defaults). In a measurement deck driven by ideal clock phases, the whole circuit still needs 22,548 iterations in those 20 cycles, so the comparators, the DAC and the adder's switches set the time step as much as the clock generator does, and at ff_cold the whole circuit needs 2.3 times the iterations of tt. The failure notes on run time give the runs. On this machine, then, the sine row and the top rows at ff_cold cannot be signed off inside a two-hour CI run at the accuracy that those rows need.
+### 1.2 Layout
 
-### 1.2 Sine run
+The int1 core is drawn by `layout/int1.tcl` from the kit's device generators (`make layout`), 689.5 µm by 237.3 µm, DRC-clean in Magic and KLayout and LVS-matched to ip/int1.spice in signoff/int1.toml. The extracted C1 reads about 5 % above its schematic because Magic extracts about 4.6 fF between the plates of each unit, so int2's bank, not drawn yet, carries the same coupling to keep tracking int1's code. The drawn fingers add 177 MOSFETs to the whole circuit.
 
-The sine run of that `.ci/run` read 84.99 dB at tt with code 26 loaded. Before the retiming latches were added to the comparators, a standalone `signoff sim` run of the sine bench read 77.62 dB, with an in-band floor from DAC edges that followed each comparator's settling time (0.36 ns rms). The failure notes on the sine run's clock and on the comparators' settling time give the runs. The spectrum of the 84.99 dB run is plotted below (`benches/plot_spectrum.py` on its record).
+![int1 core layout](doc/int1_layout.png)
+
+### 1.3 Sine run
+
+The spectrum below is of the 84.99 dB run of 2026-12-22 and is kept until a sine run meets the row again.
 
 ![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
 ## 2. Use
 
-The required tools are ngspice 45, Verilator, the SKY130 PDK under `PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The required tools are ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job sets up the Python environment, builds the calibration logic, runs the whole circuit converting a −6 dBFS sine at the typical corner and plots its spectrum to `doc/sine_spectrum.png`:
 
@@ -92,4 +82,5 @@ The folders follow the views, as listed in the following table.
 | model/ | loop model, FFT and SNDR code |
 | signoff/ | configuration, the copy of the locked limits, open items |
 | tests/ | pytest cases; cases/ holds inputs written here |
-| doc/ | design review table, failure notes, plots |
+| layout/ | Magic script of the int1 core and its plot |
+| doc/ | design review table, crossings, failure notes, plots |
