@@ -215,3 +215,9 @@ The DAC's force gates and the adder's control gates were reordered so that each 
 =====================================================
 
 With hold high from power-up at ss_cold, the adder's output common mode stayed about 750 mV high for three periods and shrank by 0.73 a period, because the 3 µm refresh capacitors share little charge with the 5 µm sense capacitors. With reset released as a 0.5 µs supply ramp ends, the first calibration decision came with the common mode 211 mV high, and the calibration still loaded the right code. Refresh capacitors equal to the sense capacitors bring the error to about 21 mV at ss_cold and 24 mV at ff_cold at the first decision, and the startup bench holds that case with its own rows. A 7 µm capacitor settled faster but doubles again the load that joins the outputs next to the strobe, so it was not used.
+
+
+25. The model agreement at slow-hot with int1 drawn
+===================================================
+
+In the clean-clone CI run of 2026-12-23 the model agreement read 2.009 % FS at ss_hot, against 0.45 % with int1 on its schematic in earlier runs and 0.446 % at ff_cold in this one. The top bench's post script builds its model from the loaded trim code. With the drawn int1 the calibration loads code 1 to 3 at ss_hot (trim bench), next to the end of the bank, where that inference has least to go on. Not fixed. The model from the block simulations (design review R25) replaces that inference, and the row stands in the pending list until then.

@@ -20,23 +20,24 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of single benches on 2026-12-23, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2) wherever the line says so. The clean-clone `.ci/run` of this circuit reports every row at every corner in build/signoff/rudder_sigma/report.json, and every miss stands in `signoff/pending` with its reason.
+The figures below come from `signoff sim` runs of single benches on 2026-12-23 and from a clean-clone `.ci/run` of this circuit started on 2026-12-23 at 19:21 UTC, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2) wherever the line says so. That run's spec check passed 31 of 34 items and failed sine_sndr (72.07 dB), model_agreement (2.009 % FS at ss_hot) and device_evals_tt (0.623 million), model_agreement was not on the pending list yet, so that run was stopped after its spec check. A second clean-clone `.ci/run`, started at 19:57 UTC with the row listed, gave the same figures and ended in SIGNOFF OPEN after 36 minutes on this host, with both planted faults of the main configuration and the layout fault of signoff/int1.toml caught (int1: SIGNOFF PASS). Every miss stands in `signoff/pending` with its reason, and the report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
 The following table lists the rows that changed with the leaner comparator, the drawn int1 and the adder's start-up.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| sine_sndr, whole circuit | ≥ 78 dB | 72.5 at tt, missed | sine bench, int1 drawn, before the larger refresh capacitors |
+| sine_sndr, whole circuit | ≥ 78 dB | 72.07 at tt, missed | clean-clone CI run |
+| model_agreement, whole circuit | ≤ 1 % FS | 0.223 to 2.009 over the corners, 2.009 at ss_hot, missed | clean-clone CI run |
 | dc_transfer, model_agreement, cal_cycles at ff_cold | ≤ 2 % FS, ≤ 1 % FS, ≤ 100 | 0.134, 0.446, 60.1 | top bench, int1 drawn, before the larger refresh capacitors |
 | rc1_trim, rc2_trim, 5 samples | ±5 % | ss_hot −1.93 to 1.78 and −4.04 to −0.36, ff_cold 0.11 to 0.29 and 1.28 to 1.37 | trim bench, int1 drawn |
 | startup_rc1_trim, startup_rc2_trim, startup_adder_cm (own rows) | ±5 %, ±5 %, ≤ 50 mV | −0.12, −1.20, 33 at ss_cold | startup bench |
-| device_evals_tt (own row) | ≤ 0.5 million | 0.618 (614.6 iterations a cycle, 1006 MOSFETs), missed | cpu bench, int1 drawn |
+| device_evals_tt (own row) | ≤ 0.5 million | 0.623, missed (0.618 in a run alone, 614.6 iterations a cycle, 1006 MOSFETs) | clean-clone CI run |
 | device_evals_ff_cold (own row) | ≤ 1.0 million | 0.933 (927 iterations a cycle, 1006 MOSFETs) | cpu bench, int1 drawn |
 | quantizer_threshold (own row) | ≤ 0.1 unit | 0.045 at ss_cold, 0.019 at ff_cold | quantizer ramp, before the comparator merge with the drawn int1, which it does not include |
 | int1_trim_reach (own row, int1 configuration) | ≥ 2 codes | 21.16 tt, 6.29 ss_cold, 2.07 ss_hot, 12.74 ff_cold | int1 reach bench on the extracted core |
 | ota1_ugb, ota1_gain, int1_noise | ≥ 8 MHz, ≥ 50 dB, ≤ 20 µV | tt 11.55, 66.71, 13.21 | ota1 and int1_noise benches on the extracted int1 |
 
-The sine figure fell from 84.99 dB (clean-clone CI run of 2026-12-22) with a third harmonic near −72 dBc. The same bench read 73.72 dB with int1 on its schematic, 80.33 dB with the earlier comparator and clock generator and int1 drawn, and 79.45 dB with the earlier comparator and int1 on its schematic, so both the leaner comparator and the int2 CMFB change (doc/crossings.rst) cost SNDR, and their cause is not found. Output drivers after the comparators' retiming pair did not help (72.45 dB). The failure notes give the runs.
+The sine figure fell from 84.99 dB (clean-clone CI run of 2026-12-22) to 72.5 dB in a `signoff sim` run before the adder's larger refresh capacitors, with a third harmonic near −72 dBc. The same bench read 73.72 dB with int1 on its schematic, 80.33 dB with the earlier comparator and clock generator and int1 drawn, and 79.45 dB with the earlier comparator and int1 on its schematic, so both the leaner comparator and the int2 CMFB change (doc/crossings.rst) cost SNDR, and their cause is not found. Output drivers after the comparators' retiming pair did not help (72.45 dB). The failure notes give the runs.
 
 The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at the 99th percentile at 0.021 % per resistor, against −85 dBc. The crossings of the corners are in doc/crossings.rst. The 30-sample trim run at ss_hot on the circuit before the leaner comparator read rc1 −1.98 to 1.72 % and rc2 −3.06 to 0.43 % but for one sample whose gain deck had no DC solution (failure note 22).
 
