@@ -5,7 +5,6 @@
 # then takes both integrator gains at the code it loads, as the trim bench
 # does after its 2 us reset.
 
-import math
 import sys
 from pathlib import Path
 
@@ -20,15 +19,12 @@ def main():
     vcm = float(ng.signoff_env("SIGNOFF_VCM"))
     cal = ng.run("calibration_early", trim.calibration_deck(root, vdd, vcm, release=trim.RAMP))
     cycles, code, cm_first = ng.need(cal, "cal_cycles", "code", "adder_cm_first_mv")
-    gains = ng.run("gains_early", trim.gain_deck(int(round(code)), vcm))
-    tau1, tau2 = ng.need(gains, "tau1", "tau2")
-    if not (math.isfinite(tau1) and math.isfinite(tau2)):
-        raise ng.SimulationError("integrator gain is not finite")
+    rc1, rc2 = trim.time_constant_errors("gains_early", code, vcm)
     print(f"code = {int(round(code))}")
     print(f"cal_cycles = {cycles:.2f}")
     print(f"adder_cm_first_mv = {cm_first:.1f}")
-    print(f"rc1_error_pct = {100 * (tau1 / trim.TAU1 - 1):.3f}")
-    print(f"rc2_error_pct = {100 * (tau2 / trim.TAU2 - 1):.3f}")
+    print(f"rc1_error_pct = {rc1:.3f}")
+    print(f"rc2_error_pct = {rc2:.3f}")
 
 
 if __name__ == "__main__":

@@ -140,6 +140,15 @@ def gain_deck(code, vcm):
         ""])
 
 
+def time_constant_errors(name, code, vcm):
+    """Both integrators' time constants at a loaded code, in % of nominal."""
+    gains = ng.run(name, gain_deck(int(round(code)), vcm))
+    tau1, tau2 = ng.need(gains, "tau1", "tau2")
+    if not (math.isfinite(tau1) and math.isfinite(tau2)):
+        raise ng.SimulationError("integrator gain is not finite")
+    return 100 * (tau1 / TAU1 - 1), 100 * (tau2 / TAU2 - 1)
+
+
 def main():
     root = Path(__file__).resolve().parent.parent
     vdd = float(ng.signoff_env("SIGNOFF_VDD"))
@@ -147,16 +156,13 @@ def main():
     cal = ng.run("calibration", calibration_deck(root, vdd, vcm))
     cycles, code, int1_swing, adder_swing = ng.need(
         cal, "cal_cycles", "code", "int1_swing_v", "adder_swing_v")
-    gains = ng.run("gains", gain_deck(int(round(code)), vcm))
-    tau1, tau2 = ng.need(gains, "tau1", "tau2")
-    if not (math.isfinite(tau1) and math.isfinite(tau2)):
-        raise ng.SimulationError("integrator gain is not finite")
+    rc1, rc2 = time_constant_errors("gains", code, vcm)
     print(f"code = {int(round(code))}")
     print(f"cal_cycles = {cycles:.2f}")
     print(f"int1_swing_v = {int1_swing:.4f}")
     print(f"adder_swing_v = {adder_swing:.4f}")
-    print(f"rc1_error_pct = {100 * (tau1 / TAU1 - 1):.3f}")
-    print(f"rc2_error_pct = {100 * (tau2 / TAU2 - 1):.3f}")
+    print(f"rc1_error_pct = {rc1:.3f}")
+    print(f"rc2_error_pct = {rc2:.3f}")
 
 
 if __name__ == "__main__":
