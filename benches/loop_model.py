@@ -34,6 +34,7 @@ SIGNAL_BIN = 161                   # 15.7 kHz, odd so that the codes do not repe
 SETTLE = 512
 OVERLOAD_LENGTH = 4096
 OVERLOAD_DBFS = -3.0
+DC_STEPS = 8                       # bisection of the DC range to 1/256 FS
 
 
 # ----------------------------------------------------------------------------
@@ -359,6 +360,30 @@ def bounded(name, run):
     return None
 
 
+def holds_dc(modulator, level):
+    """A DC input of either sign from the release state keeps the loop bounded."""
+    for sign in (1, -1):
+        try:
+            run = modulator.run(np.full(OVERLOAD_LENGTH, sign * level), modulator.release_state())
+        except LoopError:
+            return False
+        if bounded("dc", run):
+            return False
+    return True
+
+
+def dc_bounded(modulator, steps=DC_STEPS):
+    """Largest DC input, in FS, that the loop holds from the release state."""
+    low, high = 0.0, 1.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if holds_dc(modulator, middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def main():
     vdd = float(ng.signoff_env("SIGNOFF_VDD"))
     vcm = float(ng.signoff_env("SIGNOFF_VCM"))
@@ -425,11 +450,19 @@ def main():
     release = modulator.run(u, modulator.release_state())
     print(f"peak_reset_units = {reset.peak_units:.2f}")
     print(f"peak_release_units = {release.peak_units:.2f}")
+
+    # DC at the tone's peak from the release, both signs
+    dc_plus = modulator.run(np.full(OVERLOAD_LENGTH, amplitude), modulator.release_state())
+    dc_minus = modulator.run(np.full(OVERLOAD_LENGTH, -amplitude), modulator.release_state())
+    print(f"peak_dc_units = {max(dc_plus.peak_units, dc_minus.peak_units):.2f}")
+    print(f"dc_bounded_fs = {dc_bounded(modulator):.4f}")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in used):.1f}")
 
     faults = [f for f in (bounded("-6 dBFS tone", tone), bounded("-3 dBFS from reset", reset),
-                          bounded("-3 dBFS from release", release)) if f]
+                          bounded("-3 dBFS from release", release),
+                          bounded(f"+{amplitude:.3f} FS DC from release", dc_plus),
+                          bounded(f"-{amplitude:.3f} FS DC from release", dc_minus)) if f]
     if faults:
         raise LoopError("; ".join(faults))
 

@@ -27,6 +27,15 @@ RELEASE_FORCED = 5
 RELEASE_FORCE = -3 / LEVELS
 RELEASE_LEVEL = -1 / LEVELS
 
+# Adder near its output limit, from slow and fast ramps of the adder alone.
+# Typical and slow-cold share this shape. Slow-hot loses more near the limit
+# and fast-cold less, so the model understates slow-hot's overload margin and
+# overstates fast-cold's, where a plain clip already holds DC inputs to 0.86 FS.
+TOP_PLATES = 67 / 33               # C1, C2 and error-branch cells against CF's 33
+KNEE_WIDTH = 0.085                 # of the limit, e-fold of the virtual-ground error
+LIMIT_ERROR = 0.08                 # of the limit, virtual-ground error at the limit
+KNEE_FOLDS = 8                     # the error is left out below the limit less 8 widths
+
 
 class LoopError(RuntimeError):
     """The loop ran away or left its states non-finite."""
@@ -35,7 +44,7 @@ class LoopError(RuntimeError):
 @dataclass
 class State:
     x: np.ndarray
-    y: float = 0.0                 # previous quantizer input
+    y: float = 0.0                 # charge on CF after the previous transfer, in units of y
     adder: float = 0.0             # previous level seen by the adder's error branch
     dac: float = 0.0               # previous DAC output
 
@@ -117,7 +126,40 @@ class Modulator:
         if self.blocks.v2_limit:
             limits[self.w2] = self.blocks.v2_limit / FULL_SCALE / (k.k1 * k.k2)
         self.y_limit = self.blocks.y_limit / ADDER_SCALE if self.blocks.y_limit else np.inf
+        self.y_knee = self.y_limit * (1 - KNEE_FOLDS * KNEE_WIDTH)
         return limits
+
+    def _adder(self, target):
+        """Output and charge kept on CF for a transfer whose charge alone
+        would take the output to target.
+
+        Near its limit the adder OTA loses gain, and its virtual ground moves
+        by an error e that rises steeply with the output. The top plates hold
+        that error at the end of the transfer and are reset in the next
+        sampling phase, so each period loses TOP_PLATES * e, while CF keeps
+        y + e for the next transfer. At the hard limit CF keeps a third of the
+        excess. A plain clip, with no loss below the limit, winds the error
+        branch up and can hold the loop in overload after a large step, which
+        the transistors leave."""
+        limit = self.y_limit
+        width = KNEE_WIDTH * limit
+        floor = math.exp(-KNEE_FOLDS)
+        scale = LIMIT_ERROR * limit / (1 - floor)
+        gain = 1 + TOP_PLATES
+        size = abs(target)
+        if size >= limit + gain * LIMIT_ERROR * limit:
+            y = limit
+            error = (size - limit) / gain
+        else:
+            # Newton from the limit, where the residual is positive and convex
+            y = limit
+            for _ in range(60):
+                error = scale * (math.exp((y - limit) / width) - floor)
+                residual = y + gain * error - size
+                if residual < 1e-12:
+                    break
+                y -= residual / (1 + gain * (error / width + scale * floor / width))
+        return math.copysign(y, target), math.copysign(y + error, target)
 
     def reset_state(self):
         return State(np.zeros(self.a.shape[0]))
@@ -158,21 +200,23 @@ class Modulator:
         limits = self.limits
         unlimited = np.all(np.isinf(limits))
         x = state.x.copy()
-        y_prev, adder_prev, dac_prev = state.y, state.adder, state.dac
+        stored, adder_prev, dac_prev = state.y, state.adder, state.dac
         c1k1, c2k1k2, alpha, beta = k.c1k1, k.c2k1k2, k.alpha, blocks.beta
         w1, w2 = self.w1, self.w2
-        y_limit = self.y_limit
+        y_limit, y_knee = self.y_limit, self.y_knee
 
         levels = np.empty(u.size)
         ys = np.empty(u.size)
         clipped = np.zeros(u.size, dtype=bool)
         for n in range(u.size):
-            y = c1k1 * x[w1] + c2k1k2 * x[w2] + beta * (y_prev - alpha * adder_prev)
-            if not math.isfinite(y):
+            target = c1k1 * x[w1] + c2k1k2 * x[w2] + beta * (stored - alpha * adder_prev)
+            if not math.isfinite(target):
                 raise LoopError(f"quantizer input not finite at period {n}")
-            if abs(y) > y_limit:
-                y = math.copysign(y_limit, y)
-                clipped[n] = True
+            if abs(target) > y_knee:
+                y, stored = self._adder(target)
+                clipped[n] = abs(target) > y_limit
+            else:
+                y = stored = target
             code = int(np.clip(np.floor(y * LEVELS / 2) + LEVELS // 2 + 1, 0, LEVELS))
             level = (2 * code - LEVELS) / LEVELS
             dac = self.dac_levels[code]
@@ -186,7 +230,7 @@ class Modulator:
                     x = np.clip(x, -limits, limits)
                     clipped[n] = True
             levels[n], ys[n] = level, y
-            y_prev, adder_prev, dac_prev = y, level, dac
+            adder_prev, dac_prev = level, dac
         return Run(levels, ys, clipped)
 
     # ------------------------------------------------------------------------

@@ -302,3 +302,48 @@ def test_top_post_prints_the_agreement(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(figures["trim_code"]) == CODE
     assert float(figures["model_error_pct"]) == pytest.approx(100 * 2 / 4 / 7, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Adder at its limit and DC overload
+# ----------------------------------------------------------------------------
+
+LIMITED = dict(v1_limit=1.56, v2_limit=1.65, y_limit=1.65)
+
+
+@pytest.fixture(scope="module")
+def limited():
+    return Modulator(blocks.as_built(CODE).changed(**LIMITED))
+
+
+def test_adder_limit_leaves_a_minus_6_dbfs_tone_alone(drawn, limited):
+    u = loop.coherent_tone(4096, 161, 0.5, record=2 ** 15)
+    assert np.array_equal(limited.run(u).levels, drawn.run(u).levels)
+
+
+def test_adder_loses_charge_below_its_limit(limited):
+    limit = limited.y_limit
+    targets = np.linspace(limited.y_knee, limit * 1.2, 40)[1:]
+    outputs, stored = np.array([limited._adder(t) for t in targets]).T
+    assert np.all(np.diff(outputs) > 0)
+    assert np.all(outputs < targets) and np.all(outputs <= limit)
+    assert np.all(stored > outputs)
+    assert limited._adder(-targets[5]) == pytest.approx([-outputs[5], -stored[5]])
+
+
+def test_adder_keeps_a_third_of_the_excess_at_its_limit(limited):
+    limit = limited.y_limit
+    output, stored = limited._adder(2 * limit)
+    assert output == limit
+    assert stored == pytest.approx(limit + limit * 33 / 100)
+
+
+def test_limited_loop_holds_the_tone_peak_as_dc(limited):
+    assert bench.holds_dc(limited, 10 ** (bench.OVERLOAD_DBFS / 20))
+    assert bench.dc_bounded(limited) > 0.75
+
+
+def test_dc_range_of_a_runaway_loop_is_zero():
+    runaway = blocks.as_built(CODE)
+    runaway = runaway.changed(c1=runaway.c1 / 5, **LIMITED)
+    assert bench.dc_bounded(Modulator(runaway), steps=3) == 0
