@@ -3,7 +3,7 @@ rudder-sigma whole circuit: power-up, calibration and three DC inputs
 * top.sp                       power-up, trim, DC transfer and supply power
 * ============================================================================
 * The supply ramps in 0.5 us and reset is released at 2 us. From 20 us the
-* input steps through -0.6, 0 and +0.45 FS, 160 cycles each; top_post.py
+* input steps through -0.6, 0 and +0.45 FS, 160 cycles each; top.py
 * scores the mean of the last 128 cycles of each step.
 
 .option num_threads=1 method=trap bypass=1 klu

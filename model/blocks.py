@@ -36,6 +36,7 @@ TAU2 = 160e3 * 14.0e-12            # int2 at int1's code, R2 raised for int1's g
 ADDER_C1 = 32 / 33
 ADDER_C2 = 60 / 33
 ADDER_ALPHA = 42 / 33
+ADDER_FEEDBACK = 33 / 100          # CF against the 16 + 30 + 21 + 33 cells on the summing node
 
 
 def bank_cap(code, fixed=FIXED_UNITS):
@@ -62,6 +63,13 @@ class Blocks:
     v2_limit: float = None
     y_limit: float = None          # adder output
     code: int = None
+    lag2: float = 0.0              # int2 output lag, from OTA2's bandwidth
+    leak2: float = 0.0             # int2 loss a time constant, from OTA2's finite gain
+    adder_loop_gain: float = None  # adder loop gain at low frequency, V/V
+    adder_ugb: float = None        # adder loop crossover, Hz
+    offsets: tuple = (0.0,) * ELEMENTS   # comparator thresholds, units of 1/7 FS
+    noise_int2: float = 0.0        # at int2's input, V rms differential over the band
+    noise_adder: float = 0.0       # at the adder's output, V rms differential a sample
 
     def changed(self, **values):
         return replace(self, **values)

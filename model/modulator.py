@@ -11,13 +11,16 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import loop
-from model.blocks import ADDER_SCALE, ELEMENTS, FULL_SCALE, OSR, TS, coefficients
+from model.blocks import ADDER_FEEDBACK, ADDER_SCALE, ELEMENTS, FULL_SCALE, OSR, TS, coefficients
 
 LEVELS = ELEMENTS
 UNITS = LEVELS                     # quantizer input units a full scale
 OVERLOAD_UNITS = LEVELS + 1        # beyond this the error exceeds one unit
 SEED_NOISE = 11
 SEED_JITTER = 23
+SEED_INT2 = 31
+SEED_ADDER = 37
+TRANSFER = TS / 2                  # the adder settles in phi2
 
 # End of calibration: trials of five periods forced to -3 units and one
 # decision period, then the release period. The adder is held at zero in
@@ -60,28 +63,37 @@ class Modulator:
         self.sections = sections
         self.coefficients = coefficients(blocks)
         self.a, self.b, self.c = self._matrices()
-        inputs = np.column_stack([-self.b, self.c])
+        columns = [-self.b, self.c]
+        if blocks.noise_int2:
+            columns.append(self.e)
+        inputs = np.column_stack(columns)
         self.early = loop.step_matrices(self.a, inputs, delay)
         self.late = loop.step_matrices(self.a, inputs, TS - delay)
         self.dac_levels = self._dac_levels(blocks.weights)
+        self.thresholds = self._thresholds(blocks.offsets)
         self.limits = self._limits()
+        self.c1k1, self.c2k1k2, self.alpha, self.beta = self._adder()
 
     # ------------------------------------------------------------------------
     # State space
     # ------------------------------------------------------------------------
 
     def _matrices(self):
-        """Line nodes, int1 charge, int1 output (with a lag), int2 output."""
+        """Line nodes, int1 charge, int1 output (with a lag), int2 charge
+        (with a lag), int2 output."""
         blocks, k = self.blocks, self.coefficients
         nodes = self.sections - 1
         lag = blocks.lag1 > 0
-        size = nodes + (3 if lag else 2)
+        lag2 = blocks.lag2 > 0
+        size = nodes + 2 + lag + lag2
         self.charge = nodes
         self.w1 = nodes + 1 if lag else nodes
+        self.charge2 = self.w1 + 1
         self.w2 = size - 1
         a = np.zeros((size, size))
         b = np.zeros(size)
         c = np.zeros(size)
+        self.e = np.zeros(size)
         rate = self.sections ** 2 / blocks.line_tau
         for i in range(nodes):
             a[i, i] = -2 * rate
@@ -96,7 +108,13 @@ class Modulator:
         if lag:
             a[self.w1, self.charge] = 1 / blocks.lag1
             a[self.w1, self.w1] = -1 / blocks.lag1
-        a[self.w2, self.w1] = 1 / TS
+        a[self.charge2, self.w1] = 1 / TS
+        self.e[self.charge2] = 1 / TS
+        if blocks.leak2:
+            a[self.charge2, self.w2] = -blocks.leak2 / blocks.tau2
+        if lag2:
+            a[self.w2, self.charge2] = 1 / blocks.lag2
+            a[self.w2, self.w2] = -1 / blocks.lag2
         return a, b, c
 
     def _dac_levels(self, weights):
@@ -107,6 +125,29 @@ class Modulator:
         up = np.concatenate([[0.0], np.cumsum(w)])
         return (2 * up - w.sum()) / w.sum()
 
+    def _thresholds(self, offsets):
+        """Comparator switching points in halves of y's units, so that the
+        ideal ones are the integers -3..3."""
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.shape != (ELEMENTS,):
+            raise ValueError("seven comparator offsets are needed")
+        return np.arange(ELEMENTS) - ELEMENTS // 2 + offsets / 2
+
+    def _adder(self):
+        """Adder coefficients with its loop gain and settling. A finite loop
+        gain T scales every charge the adder takes by 1 - 1/T and leaks
+        (1 - F)/T of the charge CF keeps, F being CF over the summing node's
+        capacitance, and a single-pole loop leaves exp(-2 pi fu t) of each
+        step unsettled at the end of phi2."""
+        blocks, k = self.blocks, self.coefficients
+        gain, keep = 1.0, 1.0
+        if blocks.adder_loop_gain:
+            gain -= 1 / blocks.adder_loop_gain
+            keep -= (1 - ADDER_FEEDBACK) / blocks.adder_loop_gain
+        if blocks.adder_ugb:
+            gain *= 1 - math.exp(-2 * math.pi * blocks.adder_ugb * TRANSFER)
+        return k.c1k1 * gain, k.c2k1k2 * gain, k.alpha * gain / keep, blocks.beta * keep
+
     def _limits(self):
         """Integrator limits in state units and the adder's in full-scale
         units, infinite where none is given."""
@@ -115,7 +156,7 @@ class Modulator:
         if self.blocks.v1_limit:
             limits[self.charge] = limits[self.w1] = self.blocks.v1_limit / FULL_SCALE / k.k1
         if self.blocks.v2_limit:
-            limits[self.w2] = self.blocks.v2_limit / FULL_SCALE / (k.k1 * k.k2)
+            limits[self.charge2] = limits[self.w2] = self.blocks.v2_limit / FULL_SCALE / (k.k1 * k.k2)
         self.y_limit = self.blocks.y_limit / ADDER_SCALE if self.blocks.y_limit else np.inf
         return limits
 
@@ -129,10 +170,11 @@ class Modulator:
         forced = [RELEASE_FORCE] * RELEASE_FORCED + [RELEASE_LEVEL]
         levels = forced * RELEASE_TRIALS + [RELEASE_LEVEL]
         x = np.zeros(self.a.shape[0])
+        quiet = [0.0] * (self.early[1].shape[1] - 1)
         previous = 0.0
         for level in levels:
-            x = self.early[0] @ x + self.early[1] @ (previous, 0.0)
-            x = self.late[0] @ x + self.late[1] @ (level, 0.0)
+            x = self.early[0] @ x + self.early[1] @ (previous, *quiet)
+            x = self.late[0] @ x + self.late[1] @ (level, *quiet)
             previous = level
         x[self.charge:] = 0.0
         return State(x, y=0.0, adder=0.0, dac=previous)
@@ -152,6 +194,17 @@ class Modulator:
         inputs = u + sigma * rng_noise.standard_normal(u.size) if sigma else u
         edges = blocks.jitter * rng_jitter.standard_normal(u.size) if blocks.jitter else None
         edge_step = -self.b
+        if blocks.noise_int2:
+            sigma2 = blocks.noise_int2 / FULL_SCALE / k.k1 * np.sqrt(OSR)
+            rng_int2 = np.random.default_rng(SEED_INT2 + seed)
+            inputs = np.column_stack([inputs, sigma2 * rng_int2.standard_normal(u.size)])
+        else:
+            inputs = inputs[:, None]
+        if blocks.noise_adder:
+            rng_adder = np.random.default_rng(SEED_ADDER + seed)
+            adder_noise = blocks.noise_adder / ADDER_SCALE * rng_adder.standard_normal(u.size)
+        else:
+            adder_noise = np.zeros(u.size)
 
         e0, f0 = self.early
         e1, f1 = self.late
@@ -159,27 +212,28 @@ class Modulator:
         unlimited = np.all(np.isinf(limits))
         x = state.x.copy()
         y_prev, adder_prev, dac_prev = state.y, state.adder, state.dac
-        c1k1, c2k1k2, alpha, beta = k.c1k1, k.c2k1k2, k.alpha, blocks.beta
+        c1k1, c2k1k2, alpha, beta = self.c1k1, self.c2k1k2, self.alpha, self.beta
         w1, w2 = self.w1, self.w2
         y_limit = self.y_limit
+        thresholds = self.thresholds
 
         levels = np.empty(u.size)
         ys = np.empty(u.size)
         clipped = np.zeros(u.size, dtype=bool)
         for n in range(u.size):
-            y = c1k1 * x[w1] + c2k1k2 * x[w2] + beta * (y_prev - alpha * adder_prev)
+            y = c1k1 * x[w1] + c2k1k2 * x[w2] + beta * (y_prev - alpha * adder_prev) + adder_noise[n]
             if not math.isfinite(y):
                 raise LoopError(f"quantizer input not finite at period {n}")
             if abs(y) > y_limit:
                 y = math.copysign(y_limit, y)
                 clipped[n] = True
-            code = int(np.clip(np.floor(y * LEVELS / 2) + LEVELS // 2 + 1, 0, LEVELS))
+            code = int(np.searchsorted(thresholds, y * LEVELS / 2, side="right"))
             level = (2 * code - LEVELS) / LEVELS
             dac = self.dac_levels[code]
-            x = e0 @ x + f0 @ (dac_prev, inputs[n])
+            x = e0 @ x + f0 @ (dac_prev, *inputs[n])
             if edges is not None:
                 x += edge_step * ((dac_prev - dac) * edges[n])
-            x = e1 @ x + f1 @ (dac, inputs[n])
+            x = e1 @ x + f1 @ (dac, *inputs[n])
             if not unlimited:
                 over = np.abs(x) > limits
                 if over.any():
@@ -200,15 +254,15 @@ class Modulator:
         first = self.late[0] @ self.early[1][:, 0]
         second = self.late[1][:, 0]
         out = np.zeros(self.a.shape[0])
-        out[self.w1] = self.coefficients.c1k1
-        out[self.w2] = self.coefficients.c2k1k2
+        out[self.w1] = self.c1k1
+        out[self.w2] = self.c2k1k2
         return phi, first, second, out
 
     def ntf(self, w):
         """(1 - beta z^-1) / (1 + beta (alpha - 1) z^-1 + P(z)), with P the
         sampled loop from the DAC level to the adder's input sum."""
         phi, first, second, out = self._sampled()
-        alpha, beta = self.coefficients.alpha, self.blocks.beta
+        alpha, beta = self.alpha, self.beta
         eye = np.eye(phi.shape[0])
         result = []
         for omega in np.atleast_1d(w):
@@ -226,7 +280,7 @@ class Modulator:
         """Largest closed-loop pole radius with the quantizer as unity gain,
         states x[n] and y[n-1]."""
         phi, first, second, out = self._sampled()
-        hold = self.blocks.beta * (1 - self.coefficients.alpha)
+        hold = self.beta * (1 - self.alpha)
         size = phi.shape[0]
         m = np.zeros((size + 1, size + 1))
         m[:size, :size] = phi + np.outer(second, out)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import codes
-import top_post
+import top
 from model.spectrum import RecordError
 
 VDD = 1.8
@@ -56,32 +56,32 @@ def test_period_samples_take_one_point_a_period():
 
 def steps_record(values, per_step=None):
     """Period levels that hold each step's value from its start on."""
-    length = int(round(top_post.STEPS[-1][0] / top_post.TS)) + top_post.SETTLE + top_post.MEAN + 5
+    length = int(round(top.STEPS[-1][0] / top.TS)) + top.SETTLE + top.MEAN + 5
     out = np.zeros(length)
-    for (start, _), value in zip(top_post.STEPS, values):
-        out[int(round(start / top_post.TS)):] = value
+    for (start, _), value in zip(top.STEPS, values):
+        out[int(round(start / top.TS)):] = value
     return out
 
 
 def test_exact_transfer_reads_zero_error():
-    record = steps_record([7 * level for _, level in top_post.STEPS])
-    assert max(abs(e) for e in top_post.dc_errors(record)) < 1e-9
+    record = steps_record([7 * level for _, level in top.STEPS])
+    assert max(abs(e) for e in top.dc_errors(record)) < 1e-9
 
 
 def test_swapped_sign_reads_large_error():
-    record = steps_record([-7 * level for _, level in top_post.STEPS])
-    errors = top_post.dc_errors(record)
+    record = steps_record([-7 * level for _, level in top.STEPS])
+    errors = top.dc_errors(record)
     assert errors[0] == pytest.approx(120.0)
     assert errors[2] == pytest.approx(-90.0)
 
 
 def test_half_gain_reads_half_the_input():
-    record = steps_record([3.5 * level for _, level in top_post.STEPS])
-    errors = top_post.dc_errors(record)
+    record = steps_record([3.5 * level for _, level in top.STEPS])
+    errors = top.dc_errors(record)
     assert errors[0] == pytest.approx(30.0)
     assert errors[1] == pytest.approx(0.0)
 
 
 def test_cut_record_fails():
     with pytest.raises(RecordError):
-        top_post.dc_errors(np.zeros(100))
+        top.dc_errors(np.zeros(100))

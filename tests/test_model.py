@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import characterise
 import ngspice_run as ng
-import top_post
+import top
 from model import blocks, loop, spectrum
 from model.modulator import LoopError, Modulator
 
@@ -37,14 +38,14 @@ def dac_figures(conductances, tau, vcm=0.9, vrefn=0.45):
     for i, g in enumerate(conductances):
         figures[f"element{i}_p"] = -2 * (vcm - vrefn) * g
         figures[f"element{i}_n"] = 2 * (vcm - vrefn) * g
-    y = sum(conductances) * blocks.line_admittance(tau, bench.LINE_FREQUENCY)
+    y = sum(conductances) * blocks.line_admittance(tau, characterise.LINE_FREQUENCY)
     figures["line_re"], figures["line_im"] = y.real, y.imag
     return figures
 
 
 def test_dac_values_read_back_elements_and_line():
     conductances = np.array([3.570, 3.571, 3.569, 3.570, 3.572, 3.568, 3.570]) * 1e-6
-    found, tau = bench.dac_values(dac_figures(conductances, 1.2e-6), 0.9, 0.45)
+    found, tau = characterise.dac_values(dac_figures(conductances, 1.2e-6), 0.9, 0.45)
     assert found == pytest.approx(conductances, rel=1e-9)
     assert tau == pytest.approx(1.2e-6, rel=1e-6)
 
@@ -53,14 +54,14 @@ def test_dac_values_need_every_element():
     figures = dac_figures([3.57e-6] * 7, 1e-6)
     del figures["element4_n"]
     with pytest.raises(ng.SimulationError):
-        bench.dac_values(figures, 0.9, 0.45)
+        characterise.dac_values(figures, 0.9, 0.45)
 
 
 def test_dac_values_refuse_a_dead_element():
     figures = dac_figures([3.57e-6] * 7, 1e-6)
     figures["element2_p"] = figures["element2_n"] = 0.0
     with pytest.raises(ng.SimulationError):
-        bench.dac_values(figures, 0.9, 0.45)
+        characterise.dac_values(figures, 0.9, 0.45)
 
 
 def int_figures(c1=13.5e-12, lag=20e-9, tau1=0.532e-6, tau2=2.24e-6, g_in=1 / 38e3,
@@ -68,20 +69,20 @@ def int_figures(c1=13.5e-12, lag=20e-9, tau1=0.532e-6, tau2=2.24e-6, g_in=1 / 38
     def put(figures, name, value):
         figures[f"{name}_re"], figures[f"{name}_im"] = value.real, value.imag
 
-    slow, fast = 2 * math.pi * bench.SLOW, 2 * math.pi * bench.FAST
-    figures = {"f_slow": bench.SLOW, "f_fast": bench.FAST, "noise_v": noise}
+    slow, fast = 2 * math.pi * characterise.SLOW, 2 * math.pi * characterise.FAST
+    figures = {"f_slow": characterise.SLOW, "f_fast": characterise.FAST, "noise_v": noise}
     put(figures, "h1", 1 / (1j * slow * tau1))
     put(figures, "h2", 1 / (1j * slow * tau2))
     put(figures, "gin", complex(g_in, 1e-9))
     put(figures, "gres", complex(g_res, -1e-10))
-    put(figures, "ota", -1j * ugb / bench.FAST)
+    put(figures, "ota", -1j * ugb / characterise.FAST)
     put(figures, "z1_slow", 2 / (1j * slow * c1 * (1 + 1j * slow * lag)))
     put(figures, "z1_fast", 2 / (1j * fast * c1 * (1 + 1j * fast * lag)))
     return figures
 
 
 def test_int_values_read_back_the_integrators():
-    values = bench.int_values(int_figures())
+    values = characterise.int_values(int_figures())
     assert values["c1"] == pytest.approx(13.5e-12, rel=1e-4)
     assert values["lag1"] == pytest.approx(20e-9, rel=1e-9)
     assert values["tau1"] == pytest.approx(0.532e-6, rel=1e-9)
@@ -96,35 +97,35 @@ def test_int_values_check_the_ac_points():
     figures = int_figures()
     figures["f_fast"] = 316e3
     with pytest.raises(ng.SimulationError):
-        bench.int_values(figures)
+        characterise.int_values(figures)
 
 
 def test_int_values_refuse_a_leading_integrator():
     with pytest.raises(ng.SimulationError):
-        bench.int_values(int_figures(lag=-5e-9))
+        characterise.int_values(int_figures(lag=-5e-9))
 
 
 def test_int_values_refuse_missing_noise():
     figures = int_figures()
     del figures["noise_v"]
     with pytest.raises(ng.SimulationError):
-        bench.int_values(figures)
+        characterise.int_values(figures)
 
 
 def test_limits_take_the_smaller_side():
     figures = {"v1_max": 1.77, "v1_min": -1.70, "v2_max": 1.60, "v2_min": -1.74}
-    assert bench.limit_values(figures, "v1", "v2") == [1.70, 1.60]
+    assert characterise.limit_values(figures, "v1", "v2") == [1.70, 1.60]
 
 
 def test_limits_refuse_an_output_stuck_on_one_side():
     figures = {"v1_max": 1.77, "v1_min": 0.2, "v2_max": 1.60, "v2_min": -1.74}
     with pytest.raises(ng.SimulationError):
-        bench.limit_values(figures, "v1", "v2")
+        characterise.limit_values(figures, "v1", "v2")
 
 
 def test_limits_need_both_sides():
     with pytest.raises(ng.SimulationError):
-        bench.limit_values({"y_max": 1.6}, "y")
+        characterise.limit_values({"y_max": 1.6}, "y")
 
 
 def test_nominal_code_rounds_to_the_nearest_half_step():
@@ -240,41 +241,41 @@ def test_noise_and_jitter_are_seeded():
 # ----------------------------------------------------------------------------
 
 def record_length():
-    return int(round(top_post.STEPS[-1][0] / top_post.TS)) + top_post.SETTLE + top_post.MEAN + 4
+    return int(round(top.STEPS[-1][0] / top.TS)) + top.SETTLE + top.MEAN + 4
 
 
 def test_model_reads_the_steps_within_a_code():
-    levels = top_post.model_levels(CODE, record_length())
-    for error in top_post.dc_errors(levels):
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    for error in top.dc_errors(levels):
         assert abs(error) < 0.5
 
 
 def test_agreement_of_the_model_with_itself_is_zero():
-    levels = top_post.model_levels(CODE, record_length())
-    assert max(top_post.model_errors(levels, CODE)) == 0
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    assert max(top.model_errors(levels, blocks.as_built(CODE))) == 0
 
 
 def test_agreement_reads_a_shifted_step():
-    levels = top_post.model_levels(CODE, record_length())
-    start = int(round(top_post.STEPS[1][0] / top_post.TS)) + top_post.SETTLE
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    start = int(round(top.STEPS[1][0] / top.TS)) + top.SETTLE
     shifted = levels.copy()
     # one period in eight moved up by two levels: 2/8 of a level, 25/7 % FS
-    shifted[start:start + top_post.MEAN:8] += 2
-    errors = top_post.model_errors(shifted, CODE)
+    shifted[start:start + top.MEAN:8] += 2
+    errors = top.model_errors(shifted, blocks.as_built(CODE))
     assert errors[0] == 0 and errors[2] == 0
     assert errors[1] == pytest.approx(100 * 2 / 8 / 7)
 
 
 def test_agreement_needs_model_levels_in_every_window():
-    levels = top_post.model_levels(CODE, record_length())
-    early = [(5e-6, -0.6)] + top_post.STEPS[1:]
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    early = [(5e-6, -0.6)] + top.STEPS[1:]
     with pytest.raises(spectrum.RecordError):
-        top_post.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
+        top.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
 
 
 def test_agreement_refuses_a_short_record():
     with pytest.raises(spectrum.RecordError):
-        top_post.model_errors(np.zeros(300), CODE)
+        top.model_errors(np.zeros(300), blocks.as_built(CODE))
 
 
 def codes_table(levels, code, vdd=1.8):
@@ -289,16 +290,21 @@ def codes_table(levels, code, vdd=1.8):
     return "\n".join(rows) + "\n"
 
 
-def test_top_post_prints_the_agreement(tmp_path, monkeypatch, capsys):
-    levels = top_post.model_levels(CODE, record_length())
+def test_top_prints_the_agreement_at_the_loaded_code(tmp_path, capsys):
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
     levels[np.isnan(levels)] = 1
     shifted = levels.copy()
-    start = int(round(top_post.STEPS[2][0] / top_post.TS)) + top_post.SETTLE
-    shifted[start:start + top_post.MEAN:4] -= 2
+    start = int(round(top.STEPS[2][0] / top.TS)) + top.SETTLE
+    shifted[start:start + top.MEAN:4] -= 2
     (tmp_path / "codes.txt").write_text(codes_table(shifted, CODE))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    top_post.main()
+    asked = []
+
+    def blocks_at(code):
+        asked.append(code)
+        return blocks.as_built(code).changed(noise=1e-3, jitter=1e-9)
+
+    top.report(spectrum.load_codes(tmp_path / "codes.txt"), 1.8, blocks_at)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert asked == [CODE]
     assert int(figures["trim_code"]) == CODE
     assert float(figures["model_error_pct"]) == pytest.approx(100 * 2 / 4 / 7, abs=1e-3)
