@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 import ngspice_run as ng  # noqa: E402
 import quantizer_ramp as ramp  # noqa: E402
+import stability  # noqa: E402
 from model import blocks, loop  # noqa: E402
 
 ELEMENTS = blocks.ELEMENTS
@@ -326,7 +327,7 @@ def int2_noise_deck(vdd, code):
         "xint2 vdd 0 ib2 vcm u2p u2n v2p v2n vcm vcm lo trim0 trim1 trim2 trim3 trim4 trim5 int2",
         "xc2p v2p vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
         "xc2n v2n vcm sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
-        f".nodeset v(v2p)={{vcm}} v(v2n)={{vcm}}",
+        ".nodeset v(v2p)={vcm} v(v2n)={vcm}",
         ".control",
         f"noise v(v2p,v2n) vu2 dec 10 {BAND[0]} {BAND[1]}",
         "let vn2 = inoise_total",
@@ -339,8 +340,7 @@ def int2_noise_deck(vdd, code):
 def adder_amplifier_deck(root):
     """The adder's loop-gain deck of the stability bench, with the output
     noise of its transfer phase added at the end."""
-    title, *body = (root / "benches" / "stability_adder.sp").read_text().splitlines()
-    text = "\n".join([title, *ng.header_lines(), *body, ""]).replace("$ROOT", str(root))
+    text = stability.command_deck(root / "benches" / "stability_adder.sp", root)
     head, end, tail = text.rpartition(".endc")
     return head + "\n".join([
         "noise v(yp,yn) vzd dec 10 1k 1g",

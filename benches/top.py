@@ -2,6 +2,7 @@
 # top.py                       whole circuit at DC against its model
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from model import spectrum  # noqa: E402
 from model.modulator import LoopError, Modulator  # noqa: E402
 
 TS = 312.5e-9
+RESET_RELEASE = 2e-6               # rstn rises in top.sp
 STEPS = [(20e-6, -0.6), (70e-6, 0.0), (120e-6, 0.45)]     # start, input in FS
 SETTLE = 32
 MEAN = 128
@@ -54,14 +56,20 @@ def quiet(found):
     return found.changed(noise=0.0, noise_int2=0.0, noise_adder=0.0, jitter=0.0)
 
 
-def model_levels(found, length, steps=STEPS):
-    """Levels of the model over a record of the top bench. Calibration ends
-    within a few periods of the first step, so the model starts there from
-    its release state."""
-    first = int(round(steps[0][0] / TS))
+def first_period(cycles):
+    """The first conversion period, after ready rises cycles periods from
+    the reset release."""
+    return int(math.ceil(RESET_RELEASE / TS + cycles - 1e-6))
+
+
+def model_levels(found, length, steps=STEPS, first=None):
+    """Levels of the model over a record of the top bench, from its release
+    state at the first conversion period, by default the first step's."""
+    if first is None:
+        first = int(round(steps[0][0] / TS))
     u = np.zeros(length - first)
     for start, level in steps:
-        u[int(round(start / TS)) - first:] = level
+        u[max(int(round(start / TS)) - first, 0):] = level
     modulator = Modulator(found)
     run = modulator.run(u, modulator.release_state())
     levels = np.full(length, np.nan)
@@ -69,16 +77,16 @@ def model_levels(found, length, steps=STEPS):
     return levels
 
 
-def model_errors(levels, found, steps=STEPS, settle=SETTLE, mean=MEAN):
+def model_errors(levels, found, steps=STEPS, settle=SETTLE, mean=MEAN, first=None):
     """|model mean - transistor mean| of each step, in % FS."""
-    model = model_levels(found, len(levels), steps)
+    model = model_levels(found, len(levels), steps, first)
     return [abs(m - t) for m, t in zip(dc_errors(model, steps, settle, mean),
                                        dc_errors(levels, steps, settle, mean))]
 
 
-def report(table, vdd, blocks_at):
+def report(table, vdd, blocks_at, first=None):
     """Figures of a codes table, with blocks_at(code) giving the model's
-    blocks at the loaded code."""
+    blocks at the loaded code and the model started at period first."""
     _, levels, trim = codes_from_table(table, vdd)
     samples = period_samples(levels)
     errors = dc_errors(samples)
@@ -87,7 +95,8 @@ def report(table, vdd, blocks_at):
     code = int(trim[-1])
     print(f"trim_code = {code}")
     print(f"dc_error_pct = {max(abs(e) for e in errors):.3f}")
-    print(f"model_error_pct = {max(model_errors(samples, quiet(blocks_at(code)))):.3f}")
+    errors = model_errors(samples, quiet(blocks_at(code)), first=first)
+    print(f"model_error_pct = {max(errors):.3f}")
 
 
 def main():
@@ -103,10 +112,11 @@ def main():
         characterised.append(characterise.characterise(code))
         return characterised[-1].blocks
 
-    report(spectrum.load_codes(folder / "codes.txt"), vdd, blocks_at)
+    report(spectrum.load_codes(folder / "codes.txt"), vdd, blocks_at, first_period(cycles))
     for name, text in characterised[-1].figures.items():
         if name != "code":
             print(f"{name} = {text}")
+
 
 if __name__ == "__main__":
     try:

@@ -112,6 +112,49 @@ def test_int_values_refuse_missing_noise():
         characterise.int_values(figures)
 
 
+def int2_figures(tau2=2.24e-6, lag2=8e-9, leak2=1e-4):
+    figures = {}
+    for name, frequency in (("h2", characterise.SLOW), ("h2_fast", characterise.FAST)):
+        s = 2j * math.pi * frequency
+        h2 = -1 / (s * tau2 * (1 + s * lag2) + leak2)
+        figures[f"{name}_re"], figures[f"{name}_im"] = h2.real, h2.imag
+    return figures
+
+
+def test_int2_values_read_back_lag_and_leak():
+    lag2, leak2 = characterise.int2_values(int2_figures(), 2.24e-6)
+    assert lag2 == pytest.approx(8e-9, rel=1e-6)
+    assert leak2 == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_int2_values_refuse_a_leading_integrator():
+    with pytest.raises(ng.SimulationError):
+        characterise.int2_values(int2_figures(lag2=-2e-9), 2.24e-6)
+
+
+def offset_figures(switch_at, vdd=1.8):
+    """Bits of the offset run with comparator i high from step switch_at[i]."""
+    figures = {}
+    for i, first_high in enumerate(switch_at):
+        for k in range(characterise.OFFSET_STEPS):
+            high = k >= first_high
+            figures[f"q{i}_{characterise.OFFSET_LEAD + k}"] = vdd if high else 0.0
+    return figures
+
+
+def test_switching_offsets_take_the_middle_of_the_band():
+    steps = characterise.offset_steps()
+    middle = characterise.OFFSET_STEPS // 2
+    offsets = characterise.switching_offsets(offset_figures([middle] * 6 + [middle + 3]), 1.8)
+    assert offsets[0] == pytest.approx(0, abs=1e-12)
+    assert offsets[6] == pytest.approx((steps[middle + 2] + steps[middle + 3]) / 2)
+
+
+def test_switching_offsets_refuse_a_comparator_that_never_switches():
+    with pytest.raises(ng.SimulationError):
+        characterise.switching_offsets(offset_figures([5] * 6 + [characterise.OFFSET_STEPS]), 1.8)
+
+
 def test_limits_take_the_smaller_side():
     figures = {"v1_max": 1.77, "v1_min": -1.70, "v2_max": 1.60, "v2_min": -1.74}
     assert characterise.limit_values(figures, "v1", "v2") == [1.70, 1.60]
@@ -236,6 +279,41 @@ def test_noise_and_jitter_are_seeded():
     assert not np.array_equal(first.levels, Modulator(blocks.as_built(CODE)).run(u).levels)
 
 
+def test_offsets_move_the_thresholds():
+    # comparator 4 decides y > 2 units; 0.2 unit of offset moves it to 2.2
+    model = Modulator(blocks.as_built(CODE).changed(offsets=(0, 0, 0, 0, 0.2, 0, 0)))
+    plain = Modulator(blocks.as_built(CODE))
+    y = 2.1 / 7
+    assert np.searchsorted(plain.thresholds, y * 7 / 2, side="right") == 5
+    assert np.searchsorted(model.thresholds, y * 7 / 2, side="right") == 4
+
+
+def test_adder_loop_gain_sets_its_leak_and_gain_error():
+    drawn = blocks.as_built(CODE)
+    model = Modulator(drawn.changed(adder_loop_gain=1000.0))
+    k = model.coefficients
+    assert model.beta == pytest.approx(1 - (1 - blocks.ADDER_FEEDBACK) / 1000)
+    assert model.c1k1 == pytest.approx(k.c1k1 * 0.999)
+    assert model.beta * model.alpha == pytest.approx(k.alpha * 0.999)
+
+
+def test_int2_lag_and_leak_keep_the_loop_bounded(drawn):
+    model = Modulator(blocks.as_built(CODE).changed(lag2=10e-9, leak2=1e-3))
+    assert model.a.shape[0] == drawn.a.shape[0] + 1
+    assert model.pole_radius() == pytest.approx(drawn.pole_radius(), abs=0.01)
+    assert model.pole_radius() != drawn.pole_radius()
+    run = model.run(loop.coherent_tone(4096, 161, 0.5, record=2 ** 15))
+    assert bench.bounded("tone", run) is None
+
+
+def test_int2_and_adder_noise_are_seeded():
+    model = Modulator(blocks.as_built(CODE).changed(noise_int2=2e-3, noise_adder=5e-3))
+    u = loop.coherent_tone(512, 5, 0.5)
+    first, second = model.run(u), model.run(u)
+    assert np.array_equal(first.levels, second.levels)
+    assert not np.array_equal(first.levels, Modulator(blocks.as_built(CODE)).run(u).levels)
+
+
 # ----------------------------------------------------------------------------
 # Agreement with a transistor record
 # ----------------------------------------------------------------------------
@@ -271,6 +349,13 @@ def test_agreement_needs_model_levels_in_every_window():
     early = [(5e-6, -0.6)] + top.STEPS[1:]
     with pytest.raises(spectrum.RecordError):
         top.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
+
+
+def test_model_starts_at_the_first_conversion_period():
+    # ready rises 60.1 periods after the reset release at 2 us, mid-period 66
+    assert top.first_period(60.1092) == 67
+    levels = top.model_levels(blocks.as_built(CODE), record_length(), first=67)
+    assert np.all(np.isnan(levels[:67])) and np.all(np.isfinite(levels[67:]))
 
 
 def test_agreement_refuses_a_short_record():
