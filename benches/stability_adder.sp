@@ -69,10 +69,12 @@ ic6    ibc6   0  1u
 * The comparator inputs are auto-zeroed at DC, the adder inputs follow its
 * outputs and an ideal loop holds the output common mode at VCM. The
 * nodesets keep the operating point away from a solution with the bias off.
+* The loop's drive is clamped to the rails, because a mismatch sample at
+* ss_hot otherwise settled with vbn at -0.73 V and the CMFB gate at -47 V.
 
 lfp    yp       xadd.vgp  1e9
 lfn    yn       xadd.vgn  1e9
-ecm    cmset    0  value={v(xadd.vbn) + 100*((v(yp) + v(yn))/2 - v(vcm))}
+ecm    cmset    0  value={min(max(v(xadd.vbn) + 100*((v(yp) + v(yn))/2 - v(vcm)), 0), v(vdd))}
 lcm    cmset    xadd.cm   1e9
 .nodeset v(ib)=0.5 v(xadd.vbn)=0.75 v(xadd.cm)=0.75 v(yp)=0.9 v(yn)=0.9
 +        v(xadd.vgp)=0.9 v(xadd.vgn)=0.9
