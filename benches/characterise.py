@@ -524,6 +524,9 @@ def characterise(code=None):
     y_limit, = limit_values(ng.run("model_adder", adder_deck()), "y")
 
     # OTA2 and the adder's amplifier
+    # The adder's noise is an estimate. The output noise of its held transfer
+    # phase, 1 kHz to 1 GHz, stands in for what each sample carries, and the
+    # kT/C of the phi1 samples is left out.
     lag2, leak2 = int2_values(integrators, values["tau2"])
     amplifier = ng.run("model_adder_ac", adder_amplifier_deck(ROOT))
     loop_db, ugb_mhz, adder_noise = ng.need(

@@ -166,8 +166,8 @@ A later review ran the whole circuit as built, profiled its run time and read ev
    * - R25
      - The model in model_agreement is built from the trim code, not from block simulations.
      - Serious
-     - One characterisation for the model and top benches.
-     - Not covered yet. It stands in the pending list.
+     - One characterisation for the model and top benches (``benches/characterise.py``), run by the top bench at the code its calibration loaded.
+     - ``model_agreement`` from the top bench at every corner. It still misses at ss_hot, where the model's release state and the transistors part (pending list).
    * - R26
      - The model and the transistors part in overload, and the model's DC range has little margin.
      - Serious

@@ -57,7 +57,7 @@ class Blocks:
     weights: tuple = (1.0,) * ELEMENTS
     lag1: float = 0.0              # int1 output lag
     beta: float = 1.0
-    noise: float = 0.0             # input-referred, V rms differential over the band
+    noise: float = 0.0             # int1's input, DAC lines included, V rms differential over the band
     jitter: float = 0.0            # DAC edges, s rms
     v1_limit: float = None         # V differential
     v2_limit: float = None

@@ -27,7 +27,8 @@ The following table lists the rows that changed with the leaner comparator, the 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | sine_sndr, whole circuit | ≥ 78 dB | 72.07 at tt, missed | clean-clone CI run |
-| model_agreement, whole circuit | ≤ 1 % FS | 0.223 to 2.009 over the corners, 2.009 at ss_hot, missed | clean-clone CI run |
+| model_agreement, whole circuit | ≤ 1 % FS | 2.009 at ss_hot, missed, 0.223 at tt, with the model from the block simulations | top bench |
+| sndr, sndr_typical (model, 5 samples) | ≥ 78 dB, ≥ 82 dB (stretch) | tt 81.67 to 83.47, ss_hot 82.02 to 83.00 | model bench with the new error terms |
 | dc_transfer, model_agreement, cal_cycles at ff_cold | ≤ 2 % FS, ≤ 1 % FS, ≤ 100 | 0.134, 0.446, 60.1 | top bench, int1 drawn, before the larger refresh capacitors |
 | rc1_trim, rc2_trim, 5 samples | ±5 % | ss_hot −1.93 to 1.78 and −4.04 to −0.36, ff_cold 0.11 to 0.29 and 1.28 to 1.37 | trim bench, int1 drawn |
 | startup_rc1_trim, startup_rc2_trim, startup_adder_cm (own rows) | ±5 %, ±5 %, ≤ 50 mV | −0.12, −1.20, 33 at ss_cold | startup bench |
@@ -36,6 +37,10 @@ The following table lists the rows that changed with the leaner comparator, the 
 | quantizer_threshold (own row) | ≤ 0.1 unit | 0.045 at ss_cold, 0.019 at ff_cold | quantizer ramp, before the comparator merge with the drawn int1, which it does not include |
 | int1_trim_reach (own row, int1 configuration) | ≥ 2 codes | 21.16 tt, 6.29 ss_cold, 2.07 ss_hot, 12.74 ff_cold | int1 reach bench on the extracted core |
 | ota1_ugb, ota1_gain, int1_noise | ≥ 8 MHz, ≥ 50 dB, ≤ 20 µV | tt 11.55, 66.71, 13.21 | ota1 and int1_noise benches on the extracted int1 |
+
+The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample. The model bench runs it at the code the search would load, and the top bench at the code its calibration loaded. Besides the blocks it had before, the model now carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points and the noise of int2 and the adder. The DAC lines' noise was already part of int1's input noise and is printed as its share. At tt, sample 1, the model bench reads 82.90 dB with these terms and 83.86 dB without them. The adder's noise is an estimate taken from its held transfer phase.
+
+On the transistor records of the clean-clone CI run, the model from the block simulations reads 0.223 % FS at tt, ss_cold and ff_cold, against 0.223 %, 0.670 % and 0.223 % for the model inferred from the trim code. At ss_hot both read 2.009 % FS. There the transistors overload for about 60 periods after the release at −0.6 FS. In the release period their DAC follows the last calibration decision, about +5 units, while the model's release state holds it at −1 unit.
 
 The sine figure fell from 84.99 dB (clean-clone CI run of 2026-12-22) to 72.5 dB in a `signoff sim` run before the adder's larger refresh capacitors, with a third harmonic near −72 dBc. The same bench read 73.72 dB with int1 on its schematic, 80.33 dB with the earlier comparator and clock generator and int1 drawn, and 79.45 dB with the earlier comparator and int1 on its schematic, so both the leaner comparator and the int2 CMFB change (doc/crossings.rst) cost SNDR, and their cause is not found. Output drivers after the comparators' retiming pair did not help (72.45 dB). The failure notes give the runs.
 
