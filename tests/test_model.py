@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import characterise
 import ngspice_run as ng
-import top_post
+import top
 from model import blocks, loop, spectrum
 from model.modulator import LoopError, Modulator
 
@@ -37,14 +38,14 @@ def dac_figures(conductances, tau, vcm=0.9, vrefn=0.45):
     for i, g in enumerate(conductances):
         figures[f"element{i}_p"] = -2 * (vcm - vrefn) * g
         figures[f"element{i}_n"] = 2 * (vcm - vrefn) * g
-    y = sum(conductances) * blocks.line_admittance(tau, bench.LINE_FREQUENCY)
+    y = sum(conductances) * blocks.line_admittance(tau, characterise.LINE_FREQUENCY)
     figures["line_re"], figures["line_im"] = y.real, y.imag
     return figures
 
 
 def test_dac_values_read_back_elements_and_line():
     conductances = np.array([3.570, 3.571, 3.569, 3.570, 3.572, 3.568, 3.570]) * 1e-6
-    found, tau = bench.dac_values(dac_figures(conductances, 1.2e-6), 0.9, 0.45)
+    found, tau = characterise.dac_values(dac_figures(conductances, 1.2e-6), 0.9, 0.45)
     assert found == pytest.approx(conductances, rel=1e-9)
     assert tau == pytest.approx(1.2e-6, rel=1e-6)
 
@@ -53,14 +54,14 @@ def test_dac_values_need_every_element():
     figures = dac_figures([3.57e-6] * 7, 1e-6)
     del figures["element4_n"]
     with pytest.raises(ng.SimulationError):
-        bench.dac_values(figures, 0.9, 0.45)
+        characterise.dac_values(figures, 0.9, 0.45)
 
 
 def test_dac_values_refuse_a_dead_element():
     figures = dac_figures([3.57e-6] * 7, 1e-6)
     figures["element2_p"] = figures["element2_n"] = 0.0
     with pytest.raises(ng.SimulationError):
-        bench.dac_values(figures, 0.9, 0.45)
+        characterise.dac_values(figures, 0.9, 0.45)
 
 
 def int_figures(c1=13.5e-12, lag=20e-9, tau1=0.532e-6, tau2=2.24e-6, g_in=1 / 38e3,
@@ -68,20 +69,20 @@ def int_figures(c1=13.5e-12, lag=20e-9, tau1=0.532e-6, tau2=2.24e-6, g_in=1 / 38
     def put(figures, name, value):
         figures[f"{name}_re"], figures[f"{name}_im"] = value.real, value.imag
 
-    slow, fast = 2 * math.pi * bench.SLOW, 2 * math.pi * bench.FAST
-    figures = {"f_slow": bench.SLOW, "f_fast": bench.FAST, "noise_v": noise}
+    slow, fast = 2 * math.pi * characterise.SLOW, 2 * math.pi * characterise.FAST
+    figures = {"f_slow": characterise.SLOW, "f_fast": characterise.FAST, "noise_v": noise}
     put(figures, "h1", 1 / (1j * slow * tau1))
     put(figures, "h2", 1 / (1j * slow * tau2))
     put(figures, "gin", complex(g_in, 1e-9))
     put(figures, "gres", complex(g_res, -1e-10))
-    put(figures, "ota", -1j * ugb / bench.FAST)
+    put(figures, "ota", -1j * ugb / characterise.FAST)
     put(figures, "z1_slow", 2 / (1j * slow * c1 * (1 + 1j * slow * lag)))
     put(figures, "z1_fast", 2 / (1j * fast * c1 * (1 + 1j * fast * lag)))
     return figures
 
 
 def test_int_values_read_back_the_integrators():
-    values = bench.int_values(int_figures())
+    values = characterise.int_values(int_figures())
     assert values["c1"] == pytest.approx(13.5e-12, rel=1e-4)
     assert values["lag1"] == pytest.approx(20e-9, rel=1e-9)
     assert values["tau1"] == pytest.approx(0.532e-6, rel=1e-9)
@@ -96,35 +97,78 @@ def test_int_values_check_the_ac_points():
     figures = int_figures()
     figures["f_fast"] = 316e3
     with pytest.raises(ng.SimulationError):
-        bench.int_values(figures)
+        characterise.int_values(figures)
 
 
 def test_int_values_refuse_a_leading_integrator():
     with pytest.raises(ng.SimulationError):
-        bench.int_values(int_figures(lag=-5e-9))
+        characterise.int_values(int_figures(lag=-5e-9))
 
 
 def test_int_values_refuse_missing_noise():
     figures = int_figures()
     del figures["noise_v"]
     with pytest.raises(ng.SimulationError):
-        bench.int_values(figures)
+        characterise.int_values(figures)
+
+
+def int2_figures(tau2=2.24e-6, lag2=8e-9, leak2=1e-4):
+    figures = {}
+    for name, frequency in (("h2", characterise.SLOW), ("h2_fast", characterise.FAST)):
+        s = 2j * math.pi * frequency
+        h2 = -1 / (s * tau2 * (1 + s * lag2) + leak2)
+        figures[f"{name}_re"], figures[f"{name}_im"] = h2.real, h2.imag
+    return figures
+
+
+def test_int2_values_read_back_lag_and_leak():
+    lag2, leak2 = characterise.int2_values(int2_figures(), 2.24e-6)
+    assert lag2 == pytest.approx(8e-9, rel=1e-6)
+    assert leak2 == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_int2_values_refuse_a_leading_integrator():
+    with pytest.raises(ng.SimulationError):
+        characterise.int2_values(int2_figures(lag2=-2e-9), 2.24e-6)
+
+
+def offset_figures(switch_at, vdd=1.8):
+    """Bits of the offset run with comparator i high from step switch_at[i]."""
+    figures = {}
+    for i, first_high in enumerate(switch_at):
+        for k in range(characterise.OFFSET_STEPS):
+            high = k >= first_high
+            figures[f"q{i}_{characterise.OFFSET_LEAD + k}"] = vdd if high else 0.0
+    return figures
+
+
+def test_switching_offsets_take_the_middle_of_the_band():
+    steps = characterise.offset_steps()
+    middle = characterise.OFFSET_STEPS // 2
+    offsets = characterise.switching_offsets(offset_figures([middle] * 6 + [middle + 3]), 1.8)
+    assert offsets[0] == pytest.approx(0, abs=1e-12)
+    assert offsets[6] == pytest.approx((steps[middle + 2] + steps[middle + 3]) / 2)
+
+
+def test_switching_offsets_refuse_a_comparator_that_never_switches():
+    with pytest.raises(ng.SimulationError):
+        characterise.switching_offsets(offset_figures([5] * 6 + [characterise.OFFSET_STEPS]), 1.8)
 
 
 def test_limits_take_the_smaller_side():
     figures = {"v1_max": 1.77, "v1_min": -1.70, "v2_max": 1.60, "v2_min": -1.74}
-    assert bench.limit_values(figures, "v1", "v2") == [1.70, 1.60]
+    assert characterise.limit_values(figures, "v1", "v2") == [1.70, 1.60]
 
 
 def test_limits_refuse_an_output_stuck_on_one_side():
     figures = {"v1_max": 1.77, "v1_min": 0.2, "v2_max": 1.60, "v2_min": -1.74}
     with pytest.raises(ng.SimulationError):
-        bench.limit_values(figures, "v1", "v2")
+        characterise.limit_values(figures, "v1", "v2")
 
 
 def test_limits_need_both_sides():
     with pytest.raises(ng.SimulationError):
-        bench.limit_values({"y_max": 1.6}, "y")
+        characterise.limit_values({"y_max": 1.6}, "y")
 
 
 def test_nominal_code_rounds_to_the_nearest_half_step():
@@ -191,15 +235,13 @@ def test_drawn_loop_is_bounded_at_minus_6_dbfs(drawn):
     assert 1.5 < drawn.ntf_gain() < 2.5
 
 
-def test_release_state_carries_the_forced_line(drawn):
-    # Line nodes hold the DAC level with its feedback sign. Two periods at -1
-    # unit nearly settle the line after -3 units, and the rest still shows.
+def test_release_state_follows_the_last_decision(drawn):
+    # int1 ends the last trial near +6 units, so the DAC follows the top
+    # code through the release period and the line nodes carry its current
+    # with the feedback sign.
     state = drawn.release_state()
-    nodes = np.arange(1, drawn.charge + 1)
-    settled = (1 - nodes / drawn.sections) / 7
-    assert state.dac == pytest.approx(-1 / 7)
-    assert state.x[:drawn.charge] == pytest.approx(settled, rel=0.05)
-    assert np.all(state.x[:drawn.charge] > settled)
+    assert state.dac == pytest.approx(1.0)
+    assert np.all(state.x[:drawn.charge] < 0)
     assert np.all(state.x[drawn.charge:] == 0)
 
 
@@ -235,46 +277,96 @@ def test_noise_and_jitter_are_seeded():
     assert not np.array_equal(first.levels, Modulator(blocks.as_built(CODE)).run(u).levels)
 
 
+def test_offsets_move_the_thresholds():
+    # comparator 4 decides y > 2 units; 0.2 unit of offset moves it to 2.2
+    model = Modulator(blocks.as_built(CODE).changed(offsets=(0, 0, 0, 0, 0.2, 0, 0)))
+    plain = Modulator(blocks.as_built(CODE))
+    y = 2.1 / 7
+    assert np.searchsorted(plain.thresholds, y * 7 / 2, side="right") == 5
+    assert np.searchsorted(model.thresholds, y * 7 / 2, side="right") == 4
+
+
+def test_adder_loop_gain_sets_its_leak_and_gain_error():
+    drawn = blocks.as_built(CODE)
+    model = Modulator(drawn.changed(adder_loop_gain=1000.0))
+    k = model.coefficients
+    assert model.beta == pytest.approx(1 - (1 - blocks.ADDER_FEEDBACK) / 1000)
+    assert model.c1k1 == pytest.approx(k.c1k1 * 0.999)
+    assert model.beta * model.alpha == pytest.approx(k.alpha * 0.999)
+
+
+def test_int2_lag_and_leak_keep_the_loop_bounded(drawn):
+    model = Modulator(blocks.as_built(CODE).changed(lag2=10e-9, leak2=1e-3))
+    assert model.a.shape[0] == drawn.a.shape[0] + 1
+    assert model.pole_radius() == pytest.approx(drawn.pole_radius(), abs=0.01)
+    assert model.pole_radius() != drawn.pole_radius()
+    run = model.run(loop.coherent_tone(4096, 161, 0.5, record=2 ** 15))
+    assert bench.bounded("tone", run) is None
+
+
+def test_int2_and_adder_noise_are_seeded():
+    model = Modulator(blocks.as_built(CODE).changed(noise_int2=2e-3, noise_adder=5e-3))
+    u = loop.coherent_tone(512, 5, 0.5)
+    first, second = model.run(u), model.run(u)
+    assert np.array_equal(first.levels, second.levels)
+    assert not np.array_equal(first.levels, Modulator(blocks.as_built(CODE)).run(u).levels)
+
+
 # ----------------------------------------------------------------------------
 # Agreement with a transistor record
 # ----------------------------------------------------------------------------
 
 def record_length():
-    return int(round(top_post.STEPS[-1][0] / top_post.TS)) + top_post.SETTLE + top_post.MEAN + 4
+    return int(round(top.STEPS[-1][0] / top.TS)) + top.SETTLE + top.MEAN + 4
 
 
-def test_model_reads_the_steps_within_a_code():
-    levels = top_post.model_levels(CODE, record_length())
-    for error in top_post.dc_errors(levels):
+def limited_blocks(code):
+    return blocks.as_built(code).changed(v1_limit=1.6, v2_limit=1.6, y_limit=1.6)
+
+
+def test_model_reads_the_steps_within_the_agreement_limit():
+    # The release at the top code overloads the loop for a few periods at
+    # -0.6 FS, which the first window still sees.
+    levels = top.model_levels(limited_blocks(CODE), record_length())
+    first, *others = top.dc_errors(levels)
+    assert abs(first) < 1
+    for error in others:
         assert abs(error) < 0.5
 
 
 def test_agreement_of_the_model_with_itself_is_zero():
-    levels = top_post.model_levels(CODE, record_length())
-    assert max(top_post.model_errors(levels, CODE)) == 0
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    assert max(top.model_errors(levels, blocks.as_built(CODE))) == 0
 
 
 def test_agreement_reads_a_shifted_step():
-    levels = top_post.model_levels(CODE, record_length())
-    start = int(round(top_post.STEPS[1][0] / top_post.TS)) + top_post.SETTLE
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    start = int(round(top.STEPS[1][0] / top.TS)) + top.SETTLE
     shifted = levels.copy()
     # one period in eight moved up by two levels: 2/8 of a level, 25/7 % FS
-    shifted[start:start + top_post.MEAN:8] += 2
-    errors = top_post.model_errors(shifted, CODE)
+    shifted[start:start + top.MEAN:8] += 2
+    errors = top.model_errors(shifted, blocks.as_built(CODE))
     assert errors[0] == 0 and errors[2] == 0
     assert errors[1] == pytest.approx(100 * 2 / 8 / 7)
 
 
 def test_agreement_needs_model_levels_in_every_window():
-    levels = top_post.model_levels(CODE, record_length())
-    early = [(5e-6, -0.6)] + top_post.STEPS[1:]
+    levels = top.model_levels(blocks.as_built(CODE), record_length())
+    early = [(5e-6, -0.6)] + top.STEPS[1:]
     with pytest.raises(spectrum.RecordError):
-        top_post.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
+        top.dc_errors(np.where(np.arange(levels.size) < 64, np.nan, levels), early)
+
+
+def test_model_starts_at_the_first_conversion_period():
+    # ready rises 60.1 periods after the reset release at 2 us, mid-period 66
+    assert top.first_period(60.1092) == 67
+    levels = top.model_levels(blocks.as_built(CODE), record_length(), first=67)
+    assert np.all(np.isnan(levels[:67])) and np.all(np.isfinite(levels[67:]))
 
 
 def test_agreement_refuses_a_short_record():
     with pytest.raises(spectrum.RecordError):
-        top_post.model_errors(np.zeros(300), CODE)
+        top.model_errors(np.zeros(300), blocks.as_built(CODE))
 
 
 def codes_table(levels, code, vdd=1.8):
@@ -289,17 +381,22 @@ def codes_table(levels, code, vdd=1.8):
     return "\n".join(rows) + "\n"
 
 
-def test_top_post_prints_the_agreement(tmp_path, monkeypatch, capsys):
-    levels = top_post.model_levels(CODE, record_length())
+def test_top_prints_the_agreement_at_the_loaded_code(tmp_path, capsys):
+    levels = top.model_levels(limited_blocks(CODE), record_length())
     levels[np.isnan(levels)] = 1
     shifted = levels.copy()
-    start = int(round(top_post.STEPS[2][0] / top_post.TS)) + top_post.SETTLE
-    shifted[start:start + top_post.MEAN:4] -= 2
+    start = int(round(top.STEPS[2][0] / top.TS)) + top.SETTLE
+    shifted[start:start + top.MEAN:4] -= 2
     (tmp_path / "codes.txt").write_text(codes_table(shifted, CODE))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    top_post.main()
+    asked = []
+
+    def blocks_at(code):
+        asked.append(code)
+        return limited_blocks(code).changed(noise=1e-3, jitter=1e-9)
+
+    top.report(spectrum.load_codes(tmp_path / "codes.txt"), 1.8, blocks_at)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert asked == [CODE]
     assert int(figures["trim_code"]) == CODE
     assert float(figures["model_error_pct"]) == pytest.approx(100 * 2 / 4 / 7, abs=1e-3)
 
@@ -324,16 +421,16 @@ def test_adder_limit_leaves_a_minus_6_dbfs_tone_alone(drawn, limited):
 def test_adder_loses_charge_below_its_limit(limited):
     limit = limited.y_limit
     targets = np.linspace(limited.y_knee, limit * 1.2, 40)[1:]
-    outputs, stored = np.array([limited._adder(t) for t in targets]).T
+    outputs, stored = np.array([limited._adder_output(t) for t in targets]).T
     assert np.all(np.diff(outputs) > 0)
     assert np.all(outputs < targets) and np.all(outputs <= limit)
     assert np.all(stored > outputs)
-    assert limited._adder(-targets[5]) == pytest.approx([-outputs[5], -stored[5]])
+    assert limited._adder_output(-targets[5]) == pytest.approx([-outputs[5], -stored[5]])
 
 
 def test_adder_keeps_a_third_of_the_excess_at_its_limit(limited):
     limit = limited.y_limit
-    output, stored = limited._adder(2 * limit)
+    output, stored = limited._adder_output(2 * limit)
     assert output == limit
     assert stored == pytest.approx(limit + limit * 33 / 100)
 
