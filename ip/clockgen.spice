@@ -22,17 +22,20 @@ xmk1p   lck    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 * Non-overlap core
 * ----------------------------------------------------------------------------
 * Each NAND is the first stage of its phase driver and waits for the other
-* phase's p1b or p2b, so the gap between the phases is three stages, about
-* 0.35 ns at tt. The NANDs drive the w=3 stage directly.
+* phase's p1b or p2b. The phase input's nfet is long (l=1), so a phase starts
+* about 2.2 ns after the other ends at tt, loaded, against 1.4 ns with
+* l=0.15. With the shorter gap the whole-circuit sine run carried a third
+* harmonic near -72 dBc, which a gap of 2.0 ns removed. The NANDs drive the
+* w=3 stage directly.
 * The clock input sits at the bottom of each nfet stack: it turns off first,
 * while the phase input still joins the inner node to the rising output, so
 * that node is never left floating at VSS when a gate beside it falls.
 
-xnana   p1eb   p2b    na_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnana   p1eb   p2b    na_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnanb   na_s   ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnapa   p1eb   ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnapb   p1eb   p2b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbna   p2eb   p1b    nb_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbna   p2eb   p1b    nb_s   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbnb   nb_s   clk    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbpa   p2eb   clk    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbpb   p2eb   p1b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
