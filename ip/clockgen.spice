@@ -66,8 +66,8 @@ xmb4p   p2     p2b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=
 * Retiming strobe
 * ----------------------------------------------------------------------------
 * ret is p1 and a late copy of p1. It rises when the long nfet has pulled rdb
-* down, about 4.8 ns after the strobe at tt (3.1 ns at ff_cold, 5.7 ns at
-* ss_cold), and falls with p1b, three stages before the strobe falls. The NOR
+* down, about 3.2 ns after the strobe at ff_cold and 6.1 ns at ss_cold (the
+* quantizer ramp), and falls with p1b, three stages before the strobe falls. The NOR
 * follows the rdb ramp smoothly, which keeps ret in the same place from cycle
 * to cycle. An inverter that squared rdb up snapped wherever the time step
 * fell and moved ret by up to 0.5 ns.
