@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur crossings clean
+.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur crossings datasheet-plots clean
 
 all: setup cosim
 
@@ -103,6 +103,21 @@ crossings: setup cosim
 	        signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	    done; \
 	done
+
+
+# ----------------------------------------------------------------------------
+# Datasheet plots: model SNDR against level at tt and ss_hot, and the trim
+# codes and residues of the last `make test`
+# ----------------------------------------------------------------------------
+
+datasheet-plots: setup cosim layout
+	@for corner in tt ss_hot; do \
+	    signoff sim benches/datasheet.toml level_sweep --corner $$corner \
+	        --out build/levels/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/plot_datasheet.py levels build/levels/tt/spec/level_sweep/tt \
+	    build/levels/ss_hot/spec/level_sweep/ss_hot doc/sndr_levels.png
+	$(PYTHON) benches/plot_datasheet.py trim build/signoff/rudder_sigma/spec doc/trim_residues.png
 
 clean:
 	rm -rf build

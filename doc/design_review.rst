@@ -167,12 +167,12 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - The model in model_agreement is built from the trim code, not from block simulations.
      - Serious
      - One characterisation for the model and top benches (``benches/characterise.py``), run by the top bench at the code its calibration loaded.
-     - ``model_agreement`` from the top bench at every corner. It still misses at ss_hot, where the model's release state and the transistors part (pending list).
+     - ``model_agreement`` from the top bench at every corner, with the model's release state following the last calibration decision as the transistors do (failure note 27). It is met at tt, ss_cold and ff_cold and missed at ss_hot (1.786 % FS), where the overload after release (listed as release_overload) sets the figure.
    * - R26
      - The model and the transistors part in overload, and the model's DC range has little margin.
      - Serious
-     - Model bench DC runs at ±0.707 FS from the release state.
-     - Not covered yet. It stands in the pending list.
+     - The model's adder loses charge near its limit as the transistors' does (failure note 28), and the model bench runs DC inputs of ±0.707 FS from the release state at every corner and sample and prints the DC range it holds.
+     - The model bench's DC runs, which fail the bench when unbounded, and the project's row dc_range (at least 0.707 FS). A whole-circuit step of 0.75 FS at ss_cold was compared once with the model (scratch deck). The loss near the limit has one shape for every corner, listed as model_adder_knee.
    * - R27
      - The strobe rose before the hold switches opened.
      - Minor

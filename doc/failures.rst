@@ -148,7 +148,7 @@ In the clean-clone CI run the top bench's post script ran the loop model with th
 
 
 15. The whole-circuit runs outgrow the two-hour CI run
-=====================================================
+======================================================
 
 With every clock edge a breakpoint and the retiming latches added, the whole circuit took about 6 s of CPU a cycle with eight simulations sharing the machine. In the clean-clone CI run the sine run took 107 minutes against its 110-minute limit and the top run at ff_cold did not finish in 100 minutes, and the planted faults run after the benches. The sine run's limit is now 80 minutes and the top runs' 75 minutes, so a CI run ends within two hours, and the sine row (84.99 dB in that run) and the top rows at ff_cold stand open. Not fixed: the circuit must simulate faster, for example with fewer edges a cycle in the clock generator and comparators.
 
@@ -177,7 +177,7 @@ At the crossing of slow transistors at 85 °C and 1.7 V with res and cap low (``
 
 
 19. The DAC's static spur misses −85 dBc in a few draws in a hundred
-===================================================================
+====================================================================
 
 ``make dac-spur`` (2026-12-23) ran the loop model with drawn blocks at code 20 and 200 seeded element draws at each sigma, a −6 dBFS tone at 15.7 kHz in 32,768 samples. With matched elements the largest in-band bin outside the tone is −99.6 dBc. At 0.021 % per resistor the median spur is −91.4 dBc, the 99th percentile −83.0 dBc and the worst −82.0 dBc, with 11 draws above −85 dBc. At 0.022 %, the drawn resistor's coefficient, they are −90.8, −82.3 and −80.1 dBc, with 14 draws above. The plan's sizing holds the median, not the tail. A 99th percentile at −85 dBc needs about 0.017 % per resistor, 1.6 times the element area (about 0.25 mm² more DAC), or element shuffling. Not fixed. It stands in the pending list.
 
@@ -221,3 +221,27 @@ With hold high from power-up at ss_cold, the adder's output common mode stayed a
 ===================================================
 
 In the clean-clone CI run of 2026-12-23 the model agreement read 2.009 % FS at ss_hot, against 0.45 % with int1 on its schematic in earlier runs and 0.446 % at ff_cold in this one. The top bench's post script builds its model from the loaded trim code. With the drawn int1 the calibration loads code 1 to 3 at ss_hot (trim bench), next to the end of the bank, where that inference has least to go on. Not fixed. The model from the block simulations (design review R25) replaces that inference, and the row stands in the pending list until then.
+
+
+26. A short non-overlap gap put a third harmonic in the sine run
+================================================================
+
+After the leaner clock generator the sine run at tt read 72.07 dB, with a tone near −75 dB a bin at bin 15, the third harmonic. Runs of a single comparator and the DAC with its input held 0.0003 to 1 unit from a threshold (scratch deck, 2026-12-23) showed no output glitch and no decision late enough to matter, so the retiming was not the cause. The clock generator's phases, loaded with 300 fF, left 1.36 ns between one phase falling and the other rising, against 2.28 ns in the earlier clock generator. An RC of 0.5 ns in each NAND's phase input (2.04 ns) gave 82.91 dB with the harmonic at −86 dB a bin, and an RC of 1.5 ns (3.06 ns) gave 81.26 dB (``signoff sim`` sine runs at tt). Which switches overlapped was not isolated. The kit RC costs 1133.5 Newton iterations a cycle at ff_cold, over the 1.0 million device-evaluation row, and a long phase-input nfet at l = 0.5 with w = 2 or w = 1 costs 995.2 and 1101.5. The clock generator keeps l = 1 and w = 2 (a 2.24 ns gap), at 985.8 iterations a cycle at ff_cold and 649.3 at tt, and its sine run read 78.58 dB. The spread of 78.6 to 82.9 dB over the three wider gaps is of the order of the scatter of a 1024-sample record with 16 bins in band.
+
+
+27. The model started conversion from the wrong DAC level
+=========================================================
+
+With the model from the block simulations at the loaded code (top bench at ss_hot, 2026-12-23), model_agreement still read 2.009 % FS. In the decision period at the end of calibration the adder shows int1 at the end of the last trial, about +5.7 units, so the DAC follows code +5 through the release period, while the model's release state held it at −1 unit. The DAC lines (1.18 µs at ss_hot) carry that current into conversion, and with −0.6 FS at the input the transistors overloaded for about 60 periods. The model's release state now takes the level from its own last trial. On the transistor records of the earlier CI run, with the model of that time, that read 0.446, 0.446, 0.670 and 0.000 % FS at tt, ss_cold, ss_hot and ff_cold (scratch runs), but in the clean-clone CI run of 2026-12-23, 23:45 UTC, with the adder's loss near its limit in the model (note 28) and the wider clock gap, it read 0.223, 0.893, 1.786 and 0.000 % FS. The model and the transistors leave the overload after release at different periods, so the row stays missed at ss_hot. The overload itself stays in the design and is listed as release_overload.
+
+
+28. The model's adder clipped without loss below its limit
+==========================================================
+
+After a 0.75 FS step from the release state at ss_cold, the transistors cycled four times with y near 24 units and left overload at period 104, while a model with a plain clip at the adder's limit was still cycling at period 205 (scratch step deck from top.sp and model runs, 2026-12-23). Ramps of the adder alone showed that its OTA loses gain well before the hard limit, so its virtual ground moves by an error that the top plates lose at every reset. With that loss the model leaves overload at period 115 and settles at 0.7479 FS against 0.7445 FS. A clip that keeps a third of the excess on CF but loses nothing below the limit still cycled, and the fast-cold shape of the loss recovered more slowly than the transistors, so the model takes the shape of tt and ss_cold. The DC range moves by a few percent with the exact form of the loss, because a limit cycle and the settled state coexist near its edge.
+
+
+29. The adder's loop-gain deck found a false operating point
+============================================================
+
+At ss_hot sample 3 the characterisation's adder loop-gain deck settled with vbn at −0.73 V and the CMFB gate at −47 V, so its 0 dB measure failed and the model bench exited. The deck's ideal common-mode loop now has its drive clamped to the rails, which gives a valid point (46.7 dB of loop gain). The stability bench at tt reads the same 92.87° and 88.74° as before.

@@ -1,0 +1,263 @@
+======================
+rudder-sigma datasheet
+======================
+
+1. Description
+==============
+
+rudder-sigma is a continuous-time delta-sigma modulator for the receive-power and laser-bias monitor channel of optical transceivers. It converts a ±0.9 V differential input in a 50 kHz band at a 3.2 MHz clock (OSR 32) into an eight-level thermometer code, and trims its own integrator time constants at every power-up. It is built on SKY130 1.8 V devices for 1.7 to 1.9 V and −40 to 85 °C.
+
+Two active-RC integrators with a resonator form a second-order feed-forward loop. A switched-capacitor adder adds their outputs and re-injects the previous cycle's quantization error, which adds a zero at DC and gives third-order noise shaping. A flash of seven auto-zeroed StrongARM comparators on a resistor ladder drives a seven-element NRZ resistor DAC into the first integrator's summing nodes. Calibration logic searches the capacitor banks of both integrators after reset and loads one six-bit code into both.
+
+::
+
+                 Rin                 R2
+ VINP/VINN ──────/\/──┬──[int1]──┬───/\/───[int2]──┬─────────┐
+                      │          │                 │         │
+                      ├────/\/───┼─────────────────┘ Rg      │
+ DAC 7 x 280k ────────┘          │   (resonator)             │
+     ▲                           └──────►[SC adder + E·z⁻¹]◄──┘
+     │                                          │
+     │                               [ladder + 7 comparators]
+     └──────────────── T[6:0] ──────────────────┴──► calibration logic ──► TRIM[5:0] to both banks
+
+The input resistors are 38.0 kΩ rather than 40 kΩ. The resonator takes 5.2 % of the input current at DC, and the smaller resistors restore a DC gain of one with the full scale kept at ±0.9 V.
+
+2. Pins
+=======
+
+The following table lists the pins of the subcircuit ``rudder_sigma`` in ``ip/rudder_sigma.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+   * - VINP, VINN
+     - analog input
+     - differential input around VCM, ±0.45 V a side at full scale, through the 38.0 kΩ input resistors
+   * - VCM
+     - reference input
+     - 0.9 V common mode
+   * - VREFP, VREFN
+     - reference input
+     - DAC references, 1.35 V and 0.45 V
+   * - IBIAS
+     - current input
+     - 5 µA into the pin, into an nfet diode to VSS
+   * - CLK
+     - digital input
+     - 3.2 MHz clock, 50 % duty cycle, 20 ps rms jitter in the benches
+   * - RST_N
+     - digital input
+     - active-low reset, synchronous release on a rising CLK edge
+   * - T0 to T6
+     - digital output
+     - thermometer code, T0 the lowest threshold
+   * - TRIM0 to TRIM5
+     - digital output
+     - loaded trim code, for test
+   * - READY
+     - digital output
+     - high once calibration has ended and conversion runs
+
+The output level is the number of T bits high, 0 to 7, mapped to (2·count − 7)/7 of full scale. The comparators decide at the falling edge of CLK, and T0 to T6 change a few nanoseconds later (3.2 ns at ff_cold and 6.1 ns at ss_cold, quantizer ramp bench) and hold for a whole period, so they are read on the next rising edge of CLK.
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions in the following table. The sign-off corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, RC high), ss_hot (1.7 V, 85 °C) and ff_cold (1.9 V, −40 °C, RC low). Crossings of these extremes were run once outside CI (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - −40 °C
+     - 27 °C
+     - 85 °C
+   * - Clock
+     -
+     - 3.2 MHz
+     -
+   * - Input, differential
+     - −0.707 FS
+     -
+     - 0.707 FS (−3 dBFS, section 8)
+
+4. Results
+==========
+
+The figures below come from the clean-clone ``.ci/run`` started on 2026-12-23 at 23:45 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+   * - sine_sndr, −6 dBFS, whole circuit
+     - ≥ 78 dB
+     - 78.58 at tt
+     - transistors
+   * - sndr, −6 dBFS, 5 samples a corner
+     - ≥ 78 dB
+     - 82.17 to 84.26, lowest at tt sample 3
+     - model
+   * - sndr_typical (stretch)
+     - ≥ 82 dB
+     - 82.17 to 83.75
+     - model
+   * - dc_transfer, worst of three DC inputs
+     - ≤ 2 % FS
+     - 0.179 tt, 0.625 ss_cold, 1.964 ss_hot, 0.134 ff_cold
+     - transistors
+   * - model_agreement
+     - ≤ 1 % FS
+     - 0.223 tt, 0.893 ss_cold, 1.786 ss_hot (missed), 0.000 ff_cold
+     - model against transistors
+   * - cal_cycles
+     - ≤ 100
+     - 60.11 at every corner
+     - transistors
+   * - power, references excluded
+     - ≤ 1.2 mW
+     - 0.859 at tt
+     - transistors
+   * - rc1_trim, rc2_trim, 5 samples a corner
+     - ±5 %
+     - −1.93 to 1.78 and −4.04 to 1.37
+     - transistors
+   * - int1_noise, 100 Hz to 50 kHz
+     - ≤ 20 µV
+     - 10.85 to 15.44, 15.44 at ss_hot
+     - extracted int1
+   * - ota1_ugb, ota1_gain
+     - ≥ 8 MHz, ≥ 50 dB
+     - 9.56 MHz and 66.59 dB at ss_hot, the lowest
+     - extracted int1
+   * - int1_offset (stretch), 30 samples
+     - < 2 mV sigma
+     - 1.32 mV at tt
+     - transistors
+   * - phase margins, six loops
+     - ≥ 55°
+     - 68.2° (int2 common mode, ff_cold) and up
+     - transistors
+   * - dc_range (own row), 5 samples a corner
+     - ≥ 0.707 FS
+     - 0.738 at ss_hot and up
+     - model
+   * - startup rows (own), reset at the end of the supply ramp
+     - ±5 %, ±5 %, ≤ 50 mV
+     - ss_cold −0.12 %, −1.20 %, 33.3 mV; ff_cold 0.16 %, 1.33 %, 30.3 mV
+     - transistors
+
+The spectrum of the whole-circuit sine run at tt of that CI run is shown below, plotted by ``benches/plot_spectrum.py`` (which ``make sine`` also runs).
+
+.. image:: sine_spectrum.png
+
+The sine record has 1024 samples, so its band holds 16 bins and its SNDR scatters by a few decibels between circuits that differ only slightly (failure note 26).
+5. Calibration
+==============
+
+After reset release the logic runs two five-bit successive-approximation searches of int1's capacitor bank. The first forces the DAC to +3 units (3/7 FS) and compares int1's ramp against the positive calibration tap, and the second forces −3 units against the negative tap. Each trial takes six clock cycles, as given in the following table. The sum of the two five-bit codes is loaded into both banks as a six-bit code in half steps, so their mean is taken without a second rounding and the offsets of int1, int2, the adder and the middle comparator cancel to first order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Action
+   * - 2
+     - trial code set on both banks; int1, int2 and the adder in reset; DAC force applied so that its lines carry their steady current
+   * - 3
+     - int1 integrates the forced DAC with the input disconnected; int2 and the adder's error branch held at zero
+   * - 1
+     - the middle comparator reads int1 against its calibration tap, and the bit is kept or cleared
+
+READY rises 60.1 clock cycles after reset release at every sign-off corner (cal_cycles, top bench), against a limit of 100. During calibration the input resistors are parked at VCM, so an input at full scale has no effect. The trim figure of the trim bench is each integrator's time constant at the loaded code, from its gain at 10 kHz with its real OTA and loads, against nominal R·C. The codes and residues over the corners and samples are shown below.
+
+.. image:: trim_residues.png
+
+In calibration int1 swings up to 0.452 V a side (trim bench, tt sample 4) and the adder up to 0.235 V a side (ff_cold), in the CI run of section 4. int1's figure is 2 mV above the plan's 0.45 V. Its output limit is about 0.78 V a side at ss_hot and higher elsewhere (v1_limit_v, model bench), and the trim rows are met at every corner and sample, so the excess is harmless.
+
+6. Reset and power-up
+=====================
+
+RST_N may be released as soon as VDD has settled. The startup bench releases reset as a 0.5 µs supply ramp ends and meets its own rows at ss_cold and ff_cold: at ss_cold rc1 −0.12 %, rc2 −1.20 % and the adder's output common mode 33 mV from VCM at the first decision, against 50 mV. No reset delay beyond the supply ramp is needed. IBIAS, VCM and the references must be present before reset is released.
+
+After calibration the DAC follows the last calibration decision, about +5 units, for one period, and the DAC lines carry that current into conversion. With −0.6 FS at the input the loop then overloads for about 60 periods at ss_hot before it settles (release_overload in section 10). Readings in the first 100 periods after READY should be discarded.
+
+7. Power
+========
+
+Supply power, references excluded, is given in section 4 (power row, top bench at tt, on transistors). The current budget of the plan is 550 µA.
+
+8. Stable input range
+=====================
+
+The loop holds DC inputs of either sign from the calibration release up to 0.738 FS at the worst sample of ss_hot and 0.848 FS or more at tt (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23), and the model with the same block values left it after 115 periods at 0.7479 FS.
+
+SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-23). The peak is 86.96 dB at −3 dBFS at tt.
+
+.. image:: sndr_levels.png
+
+9. Views
+========
+
+The following table lists the views of the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+   * - Transistor netlists, one block a file
+     - ``ip/*.spice``
+   * - Calibration logic, synthesisable SystemVerilog, and its d_cosim wrapper
+     - ``rtl/rs_cal.sv``, ``rtl/rs_cal_cosim.sv``
+   * - int1 core layout, built by a Magic script
+     - ``layout/int1.tcl``
+   * - Loop model with the block errors
+     - ``model/``
+   * - Benches and sign-off configuration
+     - ``benches/``, ``signoff/``
+
+The int1 core (OTA1, its CMFB, the input resistor pair and the C1 bank with its switches) is the only drawn block. It measures 689.5 µm by 237.3 µm, is DRC-clean in Magic and KLayout and matches ip/int1.spice in Netgen, and the whole-circuit benches read it from its extracted netlist.
+
+.. image:: int1_layout.png
+
+10. Not signed off
+==================
+
+The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the items in the following table, each standing in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - model_agreement at ss_hot
+     - 1.786 % FS against 1 % after three recorded attempts. The transistors overload for about 60 periods after the calibration release with −0.6 FS at the input, and the model leaves that overload at another period.
+   * - device_evals_tt (own row)
+     - 0.653 million device evaluations a cycle against 0.5 million after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
+   * - release_overload
+     - The DAC follows the last calibration decision through the release period. The logic should force a level near the first conversion decisions there.
+   * - dac_spur_yield
+     - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
+   * - model_adder_knee
+     - The model adder's loss near its limit has one shape, from tt and ss_cold, at every corner.
+
+int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.

@@ -20,35 +20,35 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of single benches on 2026-12-23 and from a clean-clone `.ci/run` of this circuit started on 2026-12-23 at 19:21 UTC, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2) wherever the line says so. That run's spec check passed 31 of 34 items and failed sine_sndr (72.07 dB), model_agreement (2.009 % FS at ss_hot) and device_evals_tt (0.623 million), model_agreement was not on the pending list yet, so that run was stopped after its spec check. A second clean-clone `.ci/run`, started at 19:57 UTC with the row listed, gave the same figures and ended in SIGNOFF OPEN after 36 minutes on this host, with both planted faults of the main configuration and the layout fault of signoff/int1.toml caught (int1: SIGNOFF PASS). Every miss stands in `signoff/pending` with its reason, and the report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
+The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-23 at 23:45 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 33 of 35 items and missed model_agreement (1.786 % FS at ss_hot) and device_evals_tt (0.653 million), both in `signoff/pending`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
-The following table lists the rows that changed with the leaner comparator, the drawn int1 and the adder's start-up.
+The following table lists the main rows.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Source |
 |---|---|---|---|
-| sine_sndr, whole circuit | ≥ 78 dB | 72.07 at tt, missed | clean-clone CI run |
-| model_agreement, whole circuit | ≤ 1 % FS | 2.009 at ss_hot, missed, 0.223 at tt, with the model from the block simulations | top bench |
-| sndr, sndr_typical (model, 5 samples) | ≥ 78 dB, ≥ 82 dB (stretch) | tt 81.67 to 83.47, ss_hot 82.02 to 83.00 | model bench with the new error terms |
-| dc_transfer, model_agreement, cal_cycles at ff_cold | ≤ 2 % FS, ≤ 1 % FS, ≤ 100 | 0.134, 0.446, 60.1 | top bench, int1 drawn, before the larger refresh capacitors |
-| rc1_trim, rc2_trim, 5 samples | ±5 % | ss_hot −1.93 to 1.78 and −4.04 to −0.36, ff_cold 0.11 to 0.29 and 1.28 to 1.37 | trim bench, int1 drawn |
-| startup_rc1_trim, startup_rc2_trim, startup_adder_cm (own rows) | ±5 %, ±5 %, ≤ 50 mV | −0.12, −1.20, 33 at ss_cold | startup bench |
-| device_evals_tt (own row) | ≤ 0.5 million | 0.623, missed (0.618 in a run alone, 614.6 iterations a cycle, 1006 MOSFETs) | clean-clone CI run |
-| device_evals_ff_cold (own row) | ≤ 1.0 million | 0.933 (927 iterations a cycle, 1006 MOSFETs) | cpu bench, int1 drawn |
-| quantizer_threshold (own row) | ≤ 0.1 unit | 0.045 at ss_cold, 0.019 at ff_cold | quantizer ramp, before the comparator merge with the drawn int1, which it does not include |
-| int1_trim_reach (own row, int1 configuration) | ≥ 2 codes | 21.16 tt, 6.29 ss_cold, 2.07 ss_hot, 12.74 ff_cold | int1 reach bench on the extracted core |
-| ota1_ugb, ota1_gain, int1_noise | ≥ 8 MHz, ≥ 50 dB, ≤ 20 µV | tt 11.55, 66.71, 13.21 | ota1 and int1_noise benches on the extracted int1 |
+| sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | 78.58 at tt | transistors |
+| sndr, 5 samples a corner | ≥ 78 dB | 82.17 to 84.26 | model |
+| dc_transfer | ≤ 2 % FS | 0.179 tt, 0.625 ss_cold, 1.964 ss_hot, 0.134 ff_cold | transistors |
+| model_agreement | ≤ 1 % FS | 0.223 tt, 0.893 ss_cold, 1.786 ss_hot (missed), 0.000 ff_cold | model against transistors |
+| cal_cycles | ≤ 100 | 60.11 | transistors |
+| power | ≤ 1.2 mW | 0.859 at tt | transistors |
+| rc1_trim, rc2_trim, 5 samples a corner | ±5 % | −1.93 to 1.78, −4.04 to 1.37 | transistors |
+| int1_noise, ota1_ugb, ota1_gain (worst, ss_hot) | ≤ 20 µV, ≥ 8 MHz, ≥ 50 dB | 15.44, 9.56, 66.59 | extracted int1 |
+| phase margins, six loops | ≥ 55° | 68.2 and up | transistors |
+| dc_range (own row) | ≥ 0.707 FS | 0.738 at ss_hot and up | model |
+| device_evals_tt, device_evals_ff_cold (own rows) | ≤ 0.5, ≤ 1.0 million | 0.653 (missed), 0.992 | transistors, cpu bench |
 
-The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample. The model bench runs it at the code the search would load, and the top bench at the code its calibration loaded. Besides the blocks it had before, the model now carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points and the noise of int2 and the adder. The DAC lines' noise was already part of int1's input noise and is printed as its share. At tt, sample 1, the model bench reads 82.90 dB with these terms and 83.86 dB without them. The adder's noise is an estimate taken from its held transfer phase.
+The sine row is met again. After the leaner clock generator the phases left 1.36 ns between one phase falling and the other rising, and the sine run carried a third harmonic near −72 dBc (72.07 dB). The phase inputs of the non-overlap NANDs now have long nfets, which widen the gap to 2.24 ns, and the harmonic is gone (failure note 26). The same change raised the iterations a cycle by 5 % at tt and 6 % at ff_cold.
 
-On the transistor records of the clean-clone CI run, the model from the block simulations reads 0.223 % FS at tt, ss_cold and ff_cold, against 0.223 %, 0.670 % and 0.223 % for the model inferred from the trim code. At ss_hot both read 2.009 % FS. There the transistors overload for about 60 periods after the release at −0.6 FS. In the release period their DAC follows the last calibration decision, about +5 units, while the model's release state holds it at −1 unit.
+The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, and its release state follows the last calibration decision. What the model still leaves out is the kick-back of the comparators on the adder output, the adder's loss near its limit at each corner (one shape from tt and ss_cold), and every block's noise in transient, which ngspice cannot simulate.
 
-The sine figure fell from 84.99 dB (clean-clone CI run of 2026-12-22) to 72.5 dB in a `signoff sim` run before the adder's larger refresh capacitors, with a third harmonic near −72 dBc. The same bench read 73.72 dB with int1 on its schematic, 80.33 dB with the earlier comparator and clock generator and int1 drawn, and 79.45 dB with the earlier comparator and int1 on its schematic, so both the leaner comparator and the int2 CMFB change (doc/crossings.rst) cost SNDR, and their cause is not found. Output drivers after the comparators' retiming pair did not help (72.45 dB). The failure notes give the runs.
+RST_N may be released as soon as VDD has settled, and no reset delay beyond the supply ramp is needed. The startup bench releases reset as a 0.5 µs supply ramp ends and loads a good trim code at ss_cold and ff_cold (own rows startup_rc1_trim, startup_rc2_trim and startup_adder_cm, met). After calibration the loop may overload for about 60 periods at ss_hot with −0.6 FS at the input, because the DAC follows the last calibration decision through the release period (release_overload in `signoff/pending`).
 
-The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at the 99th percentile at 0.021 % per resistor, against −85 dBc. The crossings of the corners are in doc/crossings.rst. The 30-sample trim run at ss_hot on the circuit before the leaner comparator read rc1 −1.98 to 1.72 % and rc2 −3.06 to 0.43 % but for one sample whose gain deck had no DC solution (failure note 22).
+The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at the 99th percentile at 0.021 % per resistor, against −85 dBc. The crossings of the corners, now with the quantizer ramp, are in doc/crossings.rst.
 
 ### 1.1 Run time
 
-The whole circuit costs 614.6 Newton iterations a clock cycle at tt and 927 at ff_cold with 1006 MOSFETs (cpu bench, int1 drawn), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The top run at ff_cold took 48 minutes on this host with eight simulations sharing it, inside its 75-minute limit, and the sine run about 25 minutes with three others. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
+The whole circuit costs 649.3 Newton iterations a clock cycle at tt and 985.8 at ff_cold with 1006 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took about 36 minutes on this host, 27 of them in the spec check. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
 ### 1.2 Layout
 
@@ -58,7 +58,7 @@ The int1 core is drawn by `layout/int1.tcl` from the kit's device generators (`m
 
 ### 1.3 Sine run
 
-The spectrum below is of the 84.99 dB run of 2026-12-22 and is kept until a sine run meets the row again.
+The spectrum below is of the sine run of the CI run above (78.58 dB).
 
 ![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
@@ -73,6 +73,10 @@ The main job sets up the Python environment, builds the calibration logic, runs 
 The tests run pytest and then `signoff run` on each configuration in `signoff/`:
 
     make test
+
+The datasheet's plots of the model's SNDR against input level and of the trim codes and residues are made outside CI, after `make test`, by:
+
+    make datasheet-plots
 
 `.ci/run` installs the system packages, builds from source and runs `make test`, then prints `signoff/pending`.
 
