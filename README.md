@@ -20,7 +20,7 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-23 at 23:45 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 33 of 35 items and missed model_agreement (1.786 % FS at ss_hot) and device_evals_tt (0.653 million), both in `signoff/pending`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
+The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-23 at 23:45 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 33 of 35 items and missed model_agreement (1.786 % FS at ss_hot) and device_evals_tt (0.653 million), both in `signoff/pending`. A second clean-clone `.ci/run` of the same circuit with the datasheet added, started on 2026-12-24 at 00:21 UTC, gave the same figures and ended in SIGNOFF OPEN after 35 minutes, with the three planted faults of the main configuration and the layout fault of signoff/int1.toml caught (int1: SIGNOFF PASS). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
 The following table lists the main rows.
 
