@@ -102,11 +102,15 @@ def dac_values(figures, vcm, vrefn):
     return conductances, tau
 
 
+def trim_sources(vdd, code):
+    return [f"vb{j} trim{j} 0 {vdd if code >> j & 1 else 0}" for j in range(TRIM_BITS)]
+
+
 def int_deck(vdd, code, analyses):
     """int1 and int2 at one code with the loads they see in the loop. int1's
     input and int2's resonator ends run through zero-volt sources, and a
     current source at int1's summing nodes measures its lag."""
-    bits = [f"vb{j} trim{j} 0 {vdd if code >> j & 1 else 0}" for j in range(TRIM_BITS)]
+    bits = trim_sources(vdd, code)
     return "\n".join([
         f"rudder-sigma integrators at code {code}",
         *ng.header_lines(),
@@ -216,7 +220,7 @@ def limits_deck(vdd, code):
     """DC output limits. A servo of gain one drives each integrator's input
     with a target less its output, and the target is set past the swing on
     either side."""
-    bits = [f"vb{j} trim{j} 0 {vdd if code >> j & 1 else 0}" for j in range(TRIM_BITS)]
+    bits = trim_sources(vdd, code)
     return "\n".join([
         "rudder-sigma integrator output limits",
         *ng.header_lines(),
@@ -309,7 +313,7 @@ def int2_noise_deck(vdd, code):
     """int2 alone at one code, its input noise over the band. int1's output
     noise would reach int2 in the integrator deck, so int2 is driven from
     VCM here, with a servo on its input as there."""
-    bits = [f"vb{j} trim{j} 0 {vdd if code >> j & 1 else 0}" for j in range(TRIM_BITS)]
+    bits = trim_sources(vdd, code)
     return "\n".join([
         f"rudder-sigma int2 noise at code {code}",
         *ng.header_lines(),

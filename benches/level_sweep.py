@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 import characterise  # noqa: E402
 import ngspice_run as ng  # noqa: E402
-from loop_model import RECORD, SETTLE, SIGNAL_BIN  # noqa: E402
-from model import loop, spectrum  # noqa: E402
+from loop_model import tone_sndr  # noqa: E402
+from model import spectrum  # noqa: E402
 from model.modulator import LoopError, Modulator  # noqa: E402
 
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4.5, -3)
@@ -24,8 +24,7 @@ def main():
     modulator = Modulator(characterise.characterise().blocks)
     rows = []
     for level in LEVELS_DBFS:
-        u = loop.coherent_tone(RECORD, SIGNAL_BIN, 10 ** (level / 20), record=RECORD, settle=SETTLE)
-        sndr = spectrum.sndr_db(modulator.run(u).levels[SETTLE:], SIGNAL_BIN)
+        _, sndr = tone_sndr(modulator, 10 ** (level / 20))
         name = f"sndr_m{abs(level):g}".replace(".", "_")
         print(f"{name}_db = {sndr:.2f}")
         rows.append((level, sndr))

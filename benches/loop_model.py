@@ -65,6 +65,13 @@ def dc_bounded(modulator, steps=DC_STEPS):
     return low
 
 
+def tone_sndr(modulator, amplitude):
+    """Run and SNDR of a coherent tone of amplitude (FS) after settling."""
+    u = loop.coherent_tone(RECORD, SIGNAL_BIN, amplitude, record=RECORD, settle=SETTLE)
+    run = modulator.run(u)
+    return run, spectrum.sndr_db(run.levels[SETTLE:], SIGNAL_BIN)
+
+
 def main():
     found = characterise.characterise()
     k = blocks.coefficients(found.blocks)
@@ -80,9 +87,8 @@ def main():
     print(f"ntf_gain = {modulator.ntf_gain():.3f}")
 
     # -6 dBFS tone, coherent in the record
-    u = loop.coherent_tone(RECORD, SIGNAL_BIN, 0.5, record=RECORD, settle=SETTLE)
-    tone = modulator.run(u)
-    print(f"sndr_db = {spectrum.sndr_db(tone.levels[SETTLE:], SIGNAL_BIN):.2f}")
+    tone, sndr = tone_sndr(modulator, 0.5)
+    print(f"sndr_db = {sndr:.2f}")
     print(f"peak_tone_units = {tone.peak_units:.2f}")
 
     # -3 dBFS from reset and from the calibration release, the tone's peak
