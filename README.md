@@ -48,7 +48,7 @@ The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at
 
 ### 1.1 Run time
 
-The whole circuit costs 649.3 Newton iterations a clock cycle at tt and 985.8 at ff_cold with 1006 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took about 36 minutes on this host, 27 of them in the spec check. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
+The whole circuit costs 649.3 Newton iterations a clock cycle at tt and 985.8 at ff_cold with 1006 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took about 36 minutes on this host, 27 of them in the spec check, where the sine run alone took 26.8 minutes and each top run about 12.5. On a host 3.5 times slower the sine run would take about 94 minutes, past its 80-minute limit, which is why the count at tt (0.653 million against 0.5) stays in the pending list. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
 ### 1.2 Layout
 
