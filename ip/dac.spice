@@ -3,7 +3,8 @@
 * ============================================================================
 * Element i is up when t_i = 1: its outp resistor is driven to vrefn and its
 * outn resistor to vrefp, which pulls v1 down. force_p sets elements 0..4 up
-* (+3 units), force_n sets 0..1 up (-3 units), for the trim search.
+* (+3 units), force_n sets 0..1 up (-3 units), for the trim search. Both
+* together set 0..3 up (+1 unit), for the release period after calibration.
 
 .subckt dac VDD VSS vrefp vrefn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 + force_p force_n outp outn
@@ -177,15 +178,16 @@ xrn3_7 rn3_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 4
 * ----------------------------------------------------------------------------
 
-* d = (t & !force_n) | force_p
-xm4a    x4     t4     x4a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4b    x4a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4c    x4     t4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4d    x4     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4e    d4     x4     x4b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4f    x4b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4g    d4     x4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4h    d4     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* d = (t | force_p) & !force_n, so both forces together leave it down (+1 unit)
+* series pfets twice the nfets' width, as in element 0's gate
+xm4a    x4     t4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4b    x4     force_p VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4c    x4a    t4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm4d    x4     force_p x4a   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm4e    d4     x4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4f    d4     force_n VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm4g    x4b    x4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xm4h    d4     force_n x4b   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xm4i    db4    d4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm4j    db4    d4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 

@@ -23,11 +23,11 @@ SEED_ADDER = 37
 TRANSFER = TS / 2                  # the adder settles in phi2
 
 # End of calibration: trials of five periods forced to -3 units and one
-# decision period at -1 unit, then the release period.
+# decision period, then the release period with both forces at +1 unit.
 RELEASE_TRIALS = 4
 RELEASE_FORCED = 5
 RELEASE_FORCE = -3 / LEVELS
-RELEASE_LEVEL = -1 / LEVELS
+RELEASE_CODE = 4                   # elements 0..3 up
 
 # Adder near its output limit, from slow and fast ramps of the adder alone.
 # Typical and slow-cold share this shape. Slow-hot loses more near the limit
@@ -207,34 +207,34 @@ class Modulator:
     def release_state(self):
         """States at the first conversion period after calibration. The lines
         carry the current of the last trials and of the release period, and
-        the integrators and the adder leave reset at zero. In the last
-        decision period the adder shows int1 at the end of its trial (about
-        +6 units), so the DAC follows that code, not -1 unit, through the
-        release period, as it does in the whole-circuit runs."""
+        the integrators and the adder leave reset at zero. In each decision
+        period the DAC follows the code that the strobe of the last forced
+        period read, int1 one period before the end of its trial; in the
+        release period both forces hold it at +1 unit."""
         quiet = [0.0] * (self.early[1].shape[1] - 1)
 
         def period(x, previous, level):
             x = self.early[0] @ x + self.early[1] @ (previous, *quiet)
             return self.late[0] @ x + self.late[1] @ (level, *quiet)
 
-        # calibration trials
-        x = np.zeros(self.a.shape[0])
-        previous = 0.0
-        for level in ([RELEASE_FORCE] * RELEASE_FORCED + [RELEASE_LEVEL]) * RELEASE_TRIALS:
-            x = period(x, previous, level)
-            previous = level
-
-        # int1 over the last trial from reset, as the decision reads it
+        # int1 over a trial from reset, as the strobes read it
         trial = np.zeros(self.a.shape[0])
         forced = 0.0
-        for _ in range(RELEASE_FORCED):
+        for _ in range(RELEASE_FORCED - 1):
             trial = period(trial, forced, RELEASE_FORCE)
             forced = RELEASE_FORCE
         y = self.c1k1 * trial[self.w1]
-        code = int(np.searchsorted(self.thresholds, y * LEVELS / 2, side="right"))
-        release = self.dac_levels[code]
+        decide = self.dac_levels[int(np.searchsorted(self.thresholds, y * LEVELS / 2, side="right"))]
+
+        # calibration trials
+        x = np.zeros(self.a.shape[0])
+        previous = 0.0
+        for level in ([RELEASE_FORCE] * RELEASE_FORCED + [decide]) * RELEASE_TRIALS:
+            x = period(x, previous, level)
+            previous = level
 
         # release period
+        release = self.dac_levels[RELEASE_CODE]
         x = period(x, previous, release)
         x[self.charge:] = 0.0
         return State(x, y=0.0, adder=0.0, dac=release)

@@ -15,8 +15,8 @@ module rs_cal #(
   output logic       rst1,                // int1 reset
   output logic       rst2,                // int2 reset
   output logic       hold,                // adder error branch at zero
-  output logic       force_p,             // DAC forced to +3 units
-  output logic       force_n,             // DAC forced to -3 units
+  output logic       force_p,             // DAC forced to +3 units, with force_n +1
+  output logic       force_n,             // DAC forced to -3 units, with force_p +1
   output logic       tap_p,               // middle comparator on +cal tap
   output logic       tap_n                // middle comparator on -cal tap
 );
@@ -109,13 +109,20 @@ module rs_cal #(
   // Outputs are registered from the next state, so the switches never see a
   // decode glitch. The tap select and the holds stay asserted through
   // DECIDE, whose strobe still compares against the calibration tap.
+  //
+  // In the release period both forces hold the DAC at +1 unit. Left to the
+  // quantizer, it would follow the last decision, int1 near the end of its
+  // trial (about +5 units), and the slow lines would carry that current into
+  // the first conversion periods.
   logic searching;
   logic forcing;
+  logic releasing;
   logic loaded;
 
   assign searching = phase_next == PRECHARGE_PHASE || phase_next == INTEGRATE_PHASE
                   || phase_next == DECIDE;
   assign forcing   = phase_next == PRECHARGE_PHASE || phase_next == INTEGRATE_PHASE;
+  assign releasing = phase_next == RELEASE;
   assign loaded    = phase_next == RELEASE || phase_next == RUN;
 
   // The six-bit sum of both codes is their mean in half steps, so it is
@@ -160,8 +167,8 @@ module rs_cal #(
       rst1          <= phase_next == PRECHARGE_PHASE || phase_next == RELEASE;
       rst2          <= phase_next != RUN;
       hold          <= phase_next != RUN;
-      force_p       <= forcing && !negative_next;
-      force_n       <= forcing && negative_next;
+      force_p       <= (forcing && !negative_next) || releasing;
+      force_n       <= (forcing && negative_next) || releasing;
       tap_p         <= searching && negative_next;
       tap_n         <= searching && !negative_next;
     end

@@ -52,6 +52,7 @@ module rs_cal_tb;
     int unsigned cycles;
     int unsigned expected_positive;
     int unsigned expected_negative;
+    int unsigned releases;
 
     target_positive = positive;
     target_negative = negative;
@@ -61,12 +62,21 @@ module rs_cal_tb;
     #1 rst_n = 1'b1;
 
     cycles = 0;
+    releases = 0;
     while (!ready && cycles < 120) begin
       @(posedge clk);
       cycles++;
       if (cal && rst1 && (force_p == force_n)) begin
         $display("FAIL: int1 reset without a DAC force (t=%0t)", $time);
         failures++;
+      end
+      // the release period: input connected, int1 still reset, DAC at +1 unit
+      if (!cal && !ready) begin
+        releases++;
+        if (!(rst1 && force_p && force_n)) begin
+          $display("FAIL: release period without int1 reset and both forces (t=%0t)", $time);
+          failures++;
+        end
       end
     end
 
@@ -81,6 +91,10 @@ module rs_cal_tb;
     if (trim != 6'(expected_positive + expected_negative)) begin
       $display("FAIL: targets %0d and %0d loaded %0d, expected %0d",
                positive, negative, trim, expected_positive + expected_negative);
+      failures++;
+    end
+    if (releases != 1) begin
+      $display("FAIL: %0d release periods, expected 1", releases);
       failures++;
     end
     if (strobes_read != 10) begin

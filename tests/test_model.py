@@ -235,12 +235,13 @@ def test_drawn_loop_is_bounded_at_minus_6_dbfs(drawn):
     assert 1.5 < drawn.ntf_gain() < 2.5
 
 
-def test_release_state_follows_the_last_decision(drawn):
-    # int1 ends the last trial near +6 units, so the DAC follows the top
-    # code through the release period and the line nodes carry its current
-    # with the feedback sign.
+def test_release_state_holds_the_dac_at_plus_one_unit(drawn):
+    # both forces hold the DAC at +1 unit through the release period, after
+    # decision periods that follow int1 near +5 units, so the line nodes
+    # carry a positive level's current with the feedback sign
     state = drawn.release_state()
-    assert state.dac == pytest.approx(1.0)
+    assert state.dac == pytest.approx(drawn.dac_levels[4])
+    assert state.dac == pytest.approx(1 / 7, abs=0.01)
     assert np.all(state.x[:drawn.charge] < 0)
     assert np.all(state.x[drawn.charge:] == 0)
 
