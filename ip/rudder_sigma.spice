@@ -38,10 +38,10 @@ xdac  VDD VSS VREFP VREFN T0 T1 T2 T3 T4 T5 T6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 * Calibration logic
 * ----------------------------------------------------------------------------
 
-aread [lck RST_N T3] [d_clk d_rst_n d_cmp] rs_read
+aread [lck RST_N T3 T6 T0] [d_clk d_rst_n d_cmp d_cmp_top d_cmp_bottom] rs_read
 .model rs_read adc_bridge (in_low=0.9 in_high=0.9)
 
-alogic [d_clk d_rst_n d_cmp]
+alogic [d_clk d_rst_n d_cmp d_cmp_top d_cmp_bottom]
 +      [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_cal d_rst1 d_rst2 d_hold
 +       d_force_p d_force_n d_tap_p d_tap_n] rs_cal_logic
 

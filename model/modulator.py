@@ -29,6 +29,12 @@ RELEASE_FORCED = 5
 RELEASE_FORCE = -3 / LEVELS
 RELEASE_CODE = 4                   # elements 0..3 up
 
+# Overload clear of the logic: after eight full-scale codes in a row, hold
+# resets CF in the next two periods' phi1, the first a period after the
+# logic reads the eighth code, and the codes read meanwhile are not counted.
+OVERLOAD_COUNT = 8
+OVERLOAD_CLEAR = 2
+
 # Adder near its output limit, from slow and fast ramps of the adder alone.
 # Typical and slow-cold share this shape. Slow-hot loses more near the limit
 # and fast-cold less, so the model understates slow-hot's overload margin and
@@ -280,9 +286,13 @@ class Modulator:
         levels = np.empty(u.size)
         ys = np.empty(u.size)
         clipped = np.zeros(u.size, dtype=bool)
+        run_length, skipped, cleared = 0, 0, -OVERLOAD_CLEAR
         for n in range(u.size):
-            target = (c1k1 * x[w1] + c2k1k2 * x[w2] + beta * (stored - alpha * adder_prev)
-                      + adder_noise[n])
+            if cleared <= n < cleared + OVERLOAD_CLEAR:
+                branch = 0.0
+            else:
+                branch = beta * (stored - alpha * adder_prev)
+            target = c1k1 * x[w1] + c2k1k2 * x[w2] + branch + adder_noise[n]
             if not math.isfinite(target):
                 raise LoopError(f"quantizer input not finite at period {n}")
             if abs(target) > y_knee:
@@ -293,6 +303,17 @@ class Modulator:
             code = int(np.searchsorted(thresholds, y * LEVELS / 2, side="right"))
             level = (2 * code - LEVELS) / LEVELS
             dac = self.dac_levels[code]
+
+            # overload clear
+            if skipped:
+                skipped -= 1
+            elif code in (0, LEVELS):
+                run_length += 1
+                if run_length == OVERLOAD_COUNT:
+                    run_length, skipped, cleared = 0, OVERLOAD_CLEAR, n + 2
+            else:
+                run_length = 0
+
             x = e0 @ x + f0 @ (dac_prev, *inputs[n])
             if edges is not None:
                 x += edge_step * ((dac_prev - dac) * edges[n])

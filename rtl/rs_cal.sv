@@ -4,11 +4,15 @@
 
 module rs_cal #(
   parameter int unsigned PRECHARGE = 2,   // reset periods with the DAC forced
-  parameter int unsigned INTEGRATE = 3    // forced periods integrated
+  parameter int unsigned INTEGRATE = 3,   // forced periods integrated
+  parameter int unsigned OVERLOAD  = 8,   // full-scale codes in a row
+  parameter int unsigned CLEAR     = 2    // periods the error branch is held
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,                 // middle comparator, sampled on clk rise
+  input  logic       cmp_top,             // top comparator, high at code 7
+  input  logic       cmp_bottom,          // bottom comparator, low at code 0
   output logic [5:0] trim,                // bank code in half steps
   output logic       ready,
   output logic       cal,                 // input disconnected
@@ -103,6 +107,32 @@ module rs_cal #(
   end
 
   // --------------------------------------------------------------------------
+  // Overload
+  // --------------------------------------------------------------------------
+
+  // A long run of full-scale codes means the adder has left the quantizer's
+  // range, and the error branch would feed that excess back as quantization
+  // error and hold the loop in a limit cycle. Holding the branch at zero for
+  // CLEAR periods resets CF and lets the second-order loop recover.
+  logic       full_scale;
+  logic [3:0] run_length,    run_length_next;
+  logic [1:0] clearing,      clearing_next;
+
+  assign full_scale = cmp_top || !cmp_bottom;
+
+  always_comb begin
+    run_length_next = 4'd0;
+    clearing_next   = clearing == 2'd0 ? 2'd0 : clearing - 2'd1;
+    if (phase == RUN && clearing == 2'd0 && full_scale) begin
+      run_length_next = run_length + 4'd1;
+      if (run_length == 4'(OVERLOAD - 1)) begin
+        run_length_next = 4'd0;
+        clearing_next   = 2'(CLEAR);
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Outputs
   // --------------------------------------------------------------------------
 
@@ -144,6 +174,8 @@ module rs_cal #(
       period        <= 2'd0;
       code          <= 5'd0;
       code_positive <= 5'd0;
+      run_length    <= 4'd0;
+      clearing      <= 2'd0;
       trim          <= 6'd32;
       ready         <= 1'b0;
       cal           <= 1'b1;
@@ -161,12 +193,14 @@ module rs_cal #(
       period        <= period_next;
       code          <= code_next;
       code_positive <= code_positive_next;
+      run_length    <= run_length_next;
+      clearing      <= clearing_next;
       trim          <= trim_next;
       ready         <= phase_next == RUN;
       cal           <= searching;
       rst1          <= phase_next == PRECHARGE_PHASE || phase_next == RELEASE;
       rst2          <= phase_next != RUN;
-      hold          <= phase_next != RUN;
+      hold          <= phase_next != RUN || clearing_next != 2'd0;
       force_p       <= (forcing && !negative_next) || releasing;
       force_n       <= (forcing && negative_next) || releasing;
       tap_p         <= searching && negative_next;

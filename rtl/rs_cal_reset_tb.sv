@@ -9,6 +9,8 @@ module rs_cal_reset_tb;
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
   logic       cmp = 1'bx;
+  logic       cmp_top = 1'bx;
+  logic       cmp_bottom = 1'bx;
   logic [5:0] trim;
   logic       ready, cal, rst1, rst2, hold, force_p, force_n, tap_p, tap_n;
 
@@ -34,6 +36,8 @@ module rs_cal_reset_tb;
     #10 count("in reset with the clock unknown");
     clk = 1'b0;
     cmp = 1'b0;
+    cmp_top = 1'b0;
+    cmp_bottom = 1'b1;
     repeat (4) #156.25 clk = ~clk;
     count("in reset with the clock running");
     rst_n = 1'b1;

@@ -11,6 +11,8 @@ module rs_cal_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp = 1'b0;
+  logic       cmp_top = 1'b0;
+  logic       cmp_bottom = 1'b1;
   logic [5:0] trim;
   logic       ready, cal, rst1, rst2, hold, force_p, force_n, tap_p, tap_n;
 
@@ -108,12 +110,39 @@ module rs_cal_tb;
     end
   endtask
 
+  // Full-scale codes from the negative edge for a number of reads, then
+  // mid-scale, counting the periods with hold high. Two reads in a clear are
+  // not counted, so eight more full-scale reads start the next clear.
+  task automatic overload(input int unsigned reads, input logic top, input int unsigned expected);
+    int unsigned held = 0;
+    for (int i = 0; i < reads + 16; i++) begin
+      @(negedge clk);
+      cmp_top    = i < reads ? top : 1'b0;
+      cmp_bottom = i < reads ? top : 1'b1;
+      @(posedge clk);
+      #1 if (hold) held++;
+    end
+    if (held != expected) begin
+      $display("FAIL: %0d full-scale reads held the error branch %0d periods, expected %0d",
+               reads, held, expected);
+      failures++;
+    end
+  endtask
+
   initial begin
     // every pair of codes, odd sums included, and targets past the range
     for (int p = 0; p <= 33; p++)
       for (int n = 0; n <= 33; n++)
         search(p, n);
-    $display("cases = %0d", 34 * 34);
+
+    // overload clear in conversion, at the top and at the bottom
+    overload(7, 1'b1, 0);
+    overload(8, 1'b1, 2);
+    overload(8, 1'b0, 2);
+    overload(17, 1'b1, 2);
+    overload(18, 1'b1, 4);
+    overload(9, 1'b0, 2);
+    $display("cases = %0d", 34 * 34 + 6);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -12,8 +12,8 @@ import pytest
 import characterise
 import ngspice_run as ng
 import top
-from model import blocks, loop, spectrum
-from model.modulator import LoopError, Modulator
+from model import blocks, loop, modulator, spectrum
+from model.modulator import LEVELS, LoopError, Modulator
 
 # loaded by path, since benches/ is not a package
 _spec = importlib.util.spec_from_file_location(
@@ -244,6 +244,41 @@ def test_release_state_holds_the_dac_at_plus_one_unit(drawn):
     assert state.dac == pytest.approx(1 / 7, abs=0.01)
     assert np.all(state.x[:drawn.charge] < 0)
     assert np.all(state.x[drawn.charge:] == 0)
+
+
+@pytest.fixture(scope="module")
+def slow_hot():
+    # slow-hot blocks at the code its whole-circuit calibration loaded (0),
+    # about 4 % short on tau1 and 6 % on tau2
+    return blocks.as_built(0).changed(
+        g_dac=21.26e-6, g_in=22.34e-6, g_res=1.594e-6, c1=11.45e-12, tau2=2.110e-6,
+        line_tau=1.18e-6, lag1=29e-9, lag2=10.9e-9, v1_limit=1.556, v2_limit=1.648, y_limit=1.651)
+
+
+def overload_periods(run):
+    over = np.abs(run.y) * LEVELS > bench.OVERLOAD_UNITS
+    return int(np.nonzero(over)[0].max()) + 1 if over.any() else 0
+
+
+def test_overload_clear_ends_the_limit_cycle_after_release(slow_hot, monkeypatch):
+    model = Modulator(slow_hot)
+    for level in (-0.707, 0.707):
+        run = model.run(np.full(2048, level), model.release_state())
+        assert bench.bounded("dc", run) is None
+        assert overload_periods(run) < 32
+
+    # without the clear the error branch holds the loop in a limit cycle
+    monkeypatch.setattr(modulator, "OVERLOAD_COUNT", 10 ** 9)
+    run = model.run(np.full(2048, 0.707), model.release_state())
+    assert "second half" in bench.bounded("dc", run)
+
+
+def test_overload_clear_stays_off_for_a_minus_3_dbfs_tone(slow_hot, monkeypatch):
+    u = loop.coherent_tone(4096, 3, 0.707, record=4096)
+    model = Modulator(slow_hot)
+    cleared = model.run(u, model.release_state()).levels
+    monkeypatch.setattr(modulator, "OVERLOAD_COUNT", 10 ** 9)
+    assert np.array_equal(cleared, model.run(u, model.release_state()).levels)
 
 
 def test_runaway_loop_is_caught():
