@@ -187,7 +187,7 @@ After reset release the logic runs two five-bit successive-approximation searche
    * - 1
      - the middle comparator reads int1 against its calibration tap, and the bit is kept or cleared
 
-READY rises 60.1 clock cycles after reset release at every sign-off corner (cal_cycles, top bench), against a limit of 100. During calibration the input resistors are parked at VCM, so an input at full scale has no effect. The trim figure of the trim bench is each integrator's time constant at the loaded code, from its gain at 10 kHz with its real OTA and loads, against nominal R·C. The codes and residues over the corners and samples are shown below.
+After the last decision comes one release period, in which int1, int2 and the adder's error branch are still reset, the input is connected and both DAC forces hold the DAC at +1 unit (elements 0 to 3 up), so that the DAC lines enter conversion near the level of the first decisions. READY rises 60.1 clock cycles after reset release at every sign-off corner (cal_cycles, top bench), against a limit of 100. During calibration the input resistors are parked at VCM, so an input at full scale has no effect. The trim figure of the trim bench is each integrator's time constant at the loaded code, from its gain at 10 kHz with its real OTA and loads, against nominal R·C. The codes and residues over the corners and samples are shown below.
 
 .. image:: trim_residues.png
 
@@ -198,7 +198,7 @@ In calibration int1 swings up to 0.452 V a side (trim bench, tt sample 4) and th
 
 RST_N may be released as soon as VDD has settled. The startup bench releases reset as a 0.5 µs supply ramp ends and meets its own rows at ss_cold and ff_cold: at ss_cold rc1 −0.12 %, rc2 −1.20 % and the adder's output common mode 33 mV from VCM at the first decision, against 50 mV. No reset delay beyond the supply ramp is needed. IBIAS, VCM and the references must be present before reset is released.
 
-After calibration the DAC follows the last calibration decision, about +5 units, for one period, and the DAC lines carry that current into conversion. With −0.6 FS at the input the loop then overloads for about 60 periods at ss_hot before it settles (release_overload in section 10). Readings in the first 100 periods after READY should be discarded.
+With a DC input of −0.6 FS applied through calibration, the last run of full-scale codes ended 8 periods after READY at tt and ff_cold, 20 at ss_cold and 22 at ss_hot (top bench, ``signoff sim`` runs on 2026-12-24). Readings in the first 40 periods after READY should be discarded.
 
 7. Power
 ========
@@ -209,6 +209,8 @@ Supply power, references excluded, is given in section 4 (power row, top bench a
 =====================
 
 The loop holds DC inputs of either sign from the calibration release up to 0.738 FS at the worst sample of ss_hot and 0.848 FS or more at tt (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23), and the model with the same block values left it after 115 periods at 0.7479 FS.
+
+When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. At ss_hot the whole-circuit calibration of the nominal die loads code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). In the model at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row, so the clear stays off in normal use.
 
 SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-23). The peak is 86.96 dB at −3 dBFS at tt.
 

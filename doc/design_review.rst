@@ -54,8 +54,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - R8
      - An input step overloads the loop, and a model without limits runs away.
      - Serious
-     - Model clips at block limits and starts from the released state.
-     - Model bench with block limits and both start states; ``model_agreement`` from the top runs at every corner.
+     - Model clips at block limits and starts from the released state. The release period holds the DAC at +1 unit, so the lines do not carry the last calibration decision into conversion (failure note 30).
+     - Model bench with block limits and both start states; ``model_agreement`` from the top runs at every corner; logic bench check of the release period.
    * - R9
      - DAC elements at 0.05% miss -85 dBc on about half of all dies.
      - Serious
@@ -79,8 +79,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - R13
      - No bench applies -3 dBFS, so an overload inside the input range passes every row.
      - Serious
-     - The model bench runs -3 dBFS from reset and from the release state and fails if the loop is not bounded.
-     - Model bench at every corner and sample (peak quantizer input from reset and from the release state).
+     - The model bench runs -3 dBFS from reset and from the release state and fails if the loop is not bounded. The logic clears the adder's error branch for two periods after eight full-scale codes in a row, which ends the limit cycle that slow-hot at its loaded code held at ±0.707 FS (failure note 31).
+     - Model bench at every corner and sample (peak quantizer input from reset and from the release state, dc_range row); model test of slow-hot's loaded-code blocks at ±0.707 FS with and without the clear; logic bench cases of the clear. The whole-circuit ±0.707 FS run at slow-hot was a scratch deck, not a bench.
    * - R14
      - Phase margin passes in conversion and fails in reset.
      - Serious

@@ -245,3 +245,15 @@ After a 0.75 FS step from the release state at ss_cold, the transistors cycled f
 ============================================================
 
 At ss_hot sample 3 the characterisation's adder loop-gain deck settled with vbn at −0.73 V and the CMFB gate at −47 V, so its 0 dB measure failed and the model bench exited. The deck's ideal common-mode loop now has its drive clamped to the rails, which gives a valid point (46.7 dB of loop gain). The stability bench at tt reads the same 92.87° and 88.74° as before.
+
+
+30. The DAC carried the last calibration decision into conversion
+=================================================================
+
+In the release period at the end of calibration the DAC followed the last decision, int1 near the end of its trial, about +5 units, and the DAC lines (1.18 µs at ss_hot) carried that current into the first conversion periods. With −0.6 FS at the input the transistors overloaded for about 60 periods at ss_hot, dc_transfer read 1.964 % FS there and model_agreement 1.786 % FS, because the model and the transistors left that overload at different periods (CI run of 2026-12-23, 23:45 UTC). The logic now raises both DAC forces in the release period, and element 4's gate leaves that element down when both are high, so the DAC sits at +1 unit (elements 0 to 3 up) with the same MOSFET count. The search is unchanged and loads the same codes. With only this change the top bench read dc_transfer 0.134, 0.402, 0.268 % FS and model_agreement 0.223, 0.223, 0.446 % FS at tt, ss_cold and ss_hot (``signoff sim`` runs on 2026-12-24, codes 20, 6 and 0).
+
+
+31. The loop held a limit cycle at −3 dBFS at slow-hot
+=====================================================
+
+At ss_hot the whole-circuit calibration of the nominal die loads code 0, where int1's time constant is 3.6 % short and int2's 5.8 % (top bench characterisation), while the trim bench's five mismatch samples load codes 1 to 3. At that code a DC input of ±0.707 FS from the release state kept the transistors in a limit cycle, thirteen periods at a full-scale code and five away from it, for the whole 220-period record (scratch deck from top.sp, 2026-12-24), and the model with the same block values stayed in it for 4096 periods. The model bench did not see it, because it runs at the code nearest the nominal time constant, not at the code the search loads. Once the quantizer saturates, the adder's output runs past the quantizer's range and the error branch feeds that excess back as quantization error in the next period, which keeps the loop overloaded. The logic now counts full-scale codes in conversion from the top and bottom comparators, and after eight in a row it holds the adder's error branch at zero for two periods, which resets CF and lets the second-order loop recover. In the same deck the transistors then left overload after about 35 periods at +0.707 FS and 38 at −0.707 FS, with the mean of periods 32 to 160 within 0.06 % FS of the input, and the model leaves it after 12 periods at every corner's loaded code. A −3 dBFS tone never gives two full-scale codes in a row in the model, so the clear stays off in normal use.

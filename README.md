@@ -40,9 +40,9 @@ The following table lists the main rows.
 
 The sine row is met again. After the leaner clock generator the phases left 1.36 ns between one phase falling and the other rising, and the sine run carried a third harmonic near −72 dBc (72.07 dB). The phase inputs of the non-overlap NANDs now have long nfets, which widen the gap to 2.24 ns, and the harmonic is gone (failure note 26). The same change raised the iterations a cycle by 5 % at tt and 6 % at ff_cold.
 
-The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, and its release state follows the last calibration decision. What the model still leaves out is the kick-back of the comparators on the adder output, the adder's loss near its limit at each corner (one shape from tt and ss_cold), and every block's noise in transient, which ngspice cannot simulate.
+The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. What the model still leaves out is the kick-back of the comparators on the adder output, the adder's loss near its limit at each corner (one shape from tt and ss_cold), and every block's noise in transient, which ngspice cannot simulate.
 
-RST_N may be released as soon as VDD has settled, and no reset delay beyond the supply ramp is needed. The startup bench releases reset as a 0.5 µs supply ramp ends and loads a good trim code at ss_cold and ff_cold (own rows startup_rc1_trim, startup_rc2_trim and startup_adder_cm, met). After calibration the loop may overload for about 60 periods at ss_hot with −0.6 FS at the input, because the DAC follows the last calibration decision through the release period (release_overload in `signoff/pending`).
+RST_N may be released as soon as VDD has settled, and no reset delay beyond the supply ramp is needed. The startup bench releases reset as a 0.5 µs supply ramp ends and loads a good trim code at ss_cold and ff_cold (own rows startup_rc1_trim, startup_rc2_trim and startup_adder_cm, met). In the release period after calibration both DAC forces hold the DAC at +1 unit, so the DAC lines no longer carry the last calibration decision into conversion (failure note 30). In conversion the logic holds the adder's error branch at zero for two periods after eight full-scale codes in a row, which ends the limit cycle that slow-hot at its loaded code held at ±0.707 FS (failure note 31).
 
 The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at the 99th percentile at 0.021 % per resistor, against −85 dBc. The crossings of the corners, now with the quantizer ramp, are in doc/crossings.rst.
 
