@@ -251,12 +251,8 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
 
    * - Item
      - Reason
-   * - model_agreement at ss_hot
-     - 1.786 % FS against 1 % after three recorded attempts. The transistors overload for about 60 periods after the calibration release with −0.6 FS at the input, and the model leaves that overload at another period.
    * - device_evals_tt (own row)
      - 0.653 million device evaluations a cycle against 0.5 million after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
-   * - release_overload
-     - The DAC follows the last calibration decision through the release period. The logic should force a level near the first conversion decisions there.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
