@@ -29,6 +29,18 @@ MAX_SWING = 1.0                    # V a side, above the rails at every corner
 ADDER_HOLD = 10                    # periods for the adder's common mode
 ADDER_RAMP = 5
 ADDER_V1 = 0.3
+KNEE_CLEAR = 1                     # periods of hold before the slow ramp
+KNEE_LEAD = 3                      # periods to about 0.7 of the limit
+KNEE_LEAD_V1 = 1.0                 # V differential, y climbs about 0.41 V a period
+KNEE_PERIODS = 12
+KNEE_V1 = 0.26                     # y climbs about 45 mV a period below the knee
+KNEE_LOSS_V1 = 0.016               # makes up for the knee's loss in its first period
+KNEE_LOSS_GROWTH = 1.35            # a period
+KNEE_LINE = 0.5                    # of the limit, the OTA's linear error is read below it
+KNEE_FLOOR = 0.006                 # of the limit, the least knee error fitted
+KNEE_EDGE = 0.99                   # of the limit, points above it sit at the limit
+KNEE_POINTS = 4
+KNEE_ROUNDS = 4
 
 BAND = (100, 50e3)
 OFFSET_LEAD = 4                    # idle cycles before the ramp
@@ -261,21 +273,42 @@ def limits_deck(vdd, code):
         ""])
 
 
+def knee_ramp():
+    """v1 of each period of the slow ramp, V differential, with four elements
+    high and three low. Through the knee the charge a period grows about as
+    fast as the knee's loss, so that y keeps climbing."""
+    knee = [KNEE_V1 + KNEE_LOSS_V1 * KNEE_LOSS_GROWTH ** k for k in range(1, KNEE_PERIODS + 1)]
+    return [KNEE_LEAD_V1] * KNEE_LEAD + knee
+
+
 def adder_deck():
-    """The adder's output limits in conversion. After its common mode has
+    """The adder's output limits in conversion, then its virtual-ground error
+    along a slow ramp into the upper limit. After its common mode has
     settled in hold, a large v1 with every element low ramps y into its upper
-    limit. One period of hold clears it, and the opposite ramps it down."""
+    limit. One period of hold clears it, and the opposite ramps it down. A
+    period of hold clears it again, and v1 steps up once a period with four
+    elements high and three low. The held output and the error are read at
+    the end of each period of the slow ramp."""
     ts = loop.TS * 1e9
     up = (ADDER_HOLD + 1) * ts + 3
     clear = up + ADDER_RAMP * ts
     down = clear + ts
-    stop = down + ADDER_RAMP * ts
+    clear_knee = down + ADDER_RAMP * ts
+    knee = clear_knee + KNEE_CLEAR * ts
+    ramp = knee_ramp()
+    stop = knee + len(ramp) * ts
     v1 = ADDER_V1
     hold = " ".join(f"{t:.2f}n {level}" for t, level in [
         (0, "{vdd}"), ((ADDER_HOLD + 0.5) * ts, "{vdd}"), ((ADDER_HOLD + 0.5) * ts + 0.5, 0),
-        (clear, 0), (clear + 0.5, "{vdd}"), (clear + ts / 2, "{vdd}"), (clear + ts / 2 + 0.5, 0)])
+        (clear, 0), (clear + 0.5, "{vdd}"), (clear + ts / 2, "{vdd}"), (clear + ts / 2 + 0.5, 0),
+        (clear_knee, 0), (clear_knee + 0.5, "{vdd}"),
+        (knee - ts / 2, "{vdd}"), (knee - ts / 2 + 0.5, 0)])
+    steps = [(0, 0), (up, 0), (up + 0.5, v1), (down, v1), (down + 0.5, -v1), (clear_knee, -v1),
+             (clear_knee + 0.5, 0)]
+    for k, level in enumerate(ramp):
+        steps += [(knee + k * ts, steps[-1][1]), (knee + k * ts + 0.5, f"{level:.4f}")]
     return "\n".join([
-        "rudder-sigma adder output limits",
+        "rudder-sigma adder output limits and knee",
         *ng.header_lines(),
         ".option num_threads=1 method=gear",
         *supplies(),
@@ -287,23 +320,32 @@ def adder_deck():
         "xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ret lck clockgen",
         f"vhold hold 0 pwl({hold})",
         "",
-        f"* v1 of +-{v1} V differential, the elements all low and then all high",
-        f"vv1  v1d   0 pwl(0 0 {up:.2f}n 0 {up + 0.5:.2f}n {v1} {down:.2f}n {v1} {down + 0.5:.2f}n {-v1})",
+        f"* v1 of +-{v1} V differential with the elements all low and then all high,",
+        "* then the slow ramp with elements 0 to 3 high and 4 to 6 low",
+        "vv1  v1d   0 pwl(" + " ".join(f"{t:.2f}n {level}" for t, level in steps) + ")",
         "ev1p v1p   vcm v1d 0  0.5",
         "ev1n v1n   vcm v1d 0 -0.5",
-        f"vt   tall  0 pwl(0 0 {down:.2f}n 0 {down + 0.5:.2f}n {{vdd}})",
-        "etb  tball 0 vdd tall 1",
-        "xadd vdd 0 ib vcm vrefp vrefn v1p v1n vcm vcm " + " ".join(["tall"] * 7) + " "
-        + " ".join(["tball"] * 7) + " yp yn p1 p1b p1e p1eb p2 p2b p2e p2eb hold adder",
+        f"vta  ta    0 pwl(0 0 {down:.2f}n 0 {down + 0.5:.2f}n {{vdd}})",
+        f"vtb  tb    0 pwl(0 0 {down:.2f}n 0 {down + 0.5:.2f}n {{vdd}} {clear_knee:.2f}n {{vdd}}"
+        f" {clear_knee + 0.5:.2f}n 0)",
+        "etba tba   0 vdd ta 1",
+        "etbb tbb   0 vdd tb 1",
+        "xadd vdd 0 ib vcm vrefp vrefn v1p v1n vcm vcm " + " ".join(["ta"] * 4 + ["tb"] * 3) + " "
+        + " ".join(["tba"] * 4 + ["tbb"] * 3) + " yp yn p1 p1b p1e p1eb p2 p2b p2e p2eb hold adder",
         ".control",
-        "save v(yp) v(yn)",
+        "save v(yp) v(yn) v(xadd.vgp) v(xadd.vgn)",
         f"tran 0.5n {stop:.2f}n 0 5n",
         "let yd = v(yp) - v(yn)",
-        "* the held output at the end of each ramp's last period",
+        "let gd = v(xadd.vgn) - v(xadd.vgp)",
+        "* the held output at the end of each fast ramp's last period",
         f"meas tran y_max find yd at={clear - 6:.2f}n",
-        f"meas tran y_min find yd at={stop - 6:.2f}n",
+        f"meas tran y_min find yd at={clear_knee - 6:.2f}n",
         'echo "y_max = $&y_max"',
         'echo "y_min = $&y_min"',
+        "* held output and virtual-ground error at the end of each period of the slow ramp",
+        *[line for k in range(len(ramp) + 1) for line in (
+            f"meas tran knee_y{k} find yd at={knee - 6 + k * ts:.2f}n",
+            f"meas tran knee_g{k} find gd at={knee - 6 + k * ts:.2f}n")],
         ".endc",
         ".end",
         ""])
@@ -450,6 +492,50 @@ def limit_values(figures, *names):
     return limits
 
 
+@dataclass(frozen=True)
+class Knee:
+    width: float                   # of the limit
+    at_limit: float                # of the limit, virtual-ground error there
+    misfit: float                  # largest of a knee point against the fit, %
+    points: int
+
+
+def knee_fit(y, error, limit):
+    """The adder's knee from the held outputs and virtual-ground errors of a
+    slow ramp, or None where the ramp climbs through fewer than KNEE_POINTS
+    points of it or its error does not rise there.
+
+    The OTA's linear error is a line through the points below KNEE_LINE of
+    the limit, and the knee an exponential of y through the points from
+    KNEE_FLOOR of the limit up to KNEE_EDGE of it, where the output stops at
+    its limit, and up to the ramp's highest output. The knee's tail below
+    KNEE_LINE is taken off the line's points and both are fitted again."""
+    y, error = np.asarray(y, dtype=float), np.asarray(error, dtype=float)
+    below = y < KNEE_LINE * limit
+    if below.sum() < 2:
+        raise ng.SimulationError("the adder ramp has fewer than two points below half its limit")
+    climbing = np.arange(y.size) <= np.argmax(y)
+    tail = np.zeros(below.sum())
+    for _ in range(KNEE_ROUNDS):
+        excess = error - np.polyval(np.polyfit(y[below], error[below] - tail, 1), y)
+        knee = (excess > KNEE_FLOOR * limit) & (y < KNEE_EDGE * limit) & climbing
+        if knee.sum() < KNEE_POINTS:
+            return None
+        slope, intercept = np.polyfit(y[knee], np.log(excess[knee]), 1)
+        if not slope > 0:
+            return None
+        tail = np.exp(intercept + slope * y[below])
+    misfit = np.abs(np.expm1(np.log(excess[knee]) - intercept - slope * y[knee])).max()
+    return Knee(width=1 / (slope * limit), at_limit=math.exp(intercept + slope * limit) / limit,
+                misfit=100 * misfit, points=int(knee.sum()))
+
+
+def knee_values(figures, limit):
+    """knee_fit of the slow ramp's periods."""
+    count = len(knee_ramp()) + 1
+    y = ng.need(figures, *[f"knee_y{k}" for k in range(count)])
+    error = ng.need(figures, *[f"knee_g{k}" for k in range(count)])
+    return knee_fit(y, error, limit)
 
 
 def int2_values(figures, tau2):
@@ -525,7 +611,15 @@ def characterise(code=None):
     integrators = ng.run("model_int", int_deck(vdd, code, code_analyses()))
     values = int_values(integrators)
     v1_limit, v2_limit = limit_values(ng.run("model_limits", limits_deck(vdd, code)), "v1", "v2")
-    y_limit, = limit_values(ng.run("model_adder", adder_deck()), "y")
+    adder = ng.run("model_adder", adder_deck())
+    y_limit, = limit_values(adder, "y")
+
+    # the adder's knee
+    # A sample whose output common mode sags on the slow ramp, so that y falls
+    # back before it reaches the knee, yields no fit. Its blocks keep the
+    # shape read at tt and ss_cold, and adder_knee_points reads 0.
+    knee = knee_values(adder, y_limit)
+    shape = {} if knee is None else dict(adder_knee_width=knee.width, adder_limit_error=knee.at_limit)
 
     # OTA2 and the adder's amplifier
     # The adder's noise is an estimate. The output noise of its held transfer
@@ -553,7 +647,8 @@ def characterise(code=None):
         tau2=values["tau2"], lag1=values["lag1"], noise=values["noise"], jitter=JITTER,
         v1_limit=v1_limit, v2_limit=v2_limit, y_limit=y_limit, code=code,
         lag2=lag2, leak2=leak2, adder_loop_gain=10 ** (loop_db / 20), adder_ugb=1e6 * ugb_mhz,
-        offsets=offsets, noise_int2=noise_int2, noise_adder=positive("adder noise", adder_noise))
+        offsets=offsets, noise_int2=noise_int2, noise_adder=positive("adder noise", adder_noise),
+        **shape)
 
     figures = {"code": f"{code}"}
     for c, tau1 in tau1_at.items():
@@ -574,6 +669,13 @@ def characterise(code=None):
         "v1_limit_v": f"{v1_limit:.3f}",
         "v2_limit_v": f"{v2_limit:.3f}",
         "y_limit_v": f"{y_limit:.3f}",
+        "adder_knee_width": f"{found.adder_knee_width:.4f}",
+        "adder_limit_error": f"{found.adder_limit_error:.4f}",
+        "adder_knee_points": f"{knee.points if knee else 0}",
+    })
+    if knee:
+        figures["adder_knee_misfit_pct"] = f"{knee.misfit:.1f}"
+    figures.update({
         "ota2_gain_db": f"{-20 * math.log10(leak2):.2f}",
         "ota2_ugb_mhz": f"{1e-6 / (2 * math.pi * lag2):.2f}",
         "lag2_ns": f"{1e9 * lag2:.2f}",

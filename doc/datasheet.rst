@@ -258,6 +258,6 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
-     - The model adder's loss near its limit has one shape, from tt and ss_cold, at every corner.
+     - At ss_cold sample 3 the adder's output common mode sags on the characterisation's slow ramp, so the model keeps the earlier shape of the adder's loss near its limit there.
 
 int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.

@@ -70,6 +70,8 @@ class Blocks:
     offsets: tuple = (0.0,) * ELEMENTS   # comparator thresholds, units of 1/7 FS
     noise_int2: float = 0.0        # at int2's input, V rms differential over the band
     noise_adder: float = 0.0       # at the adder's output, V rms differential a sample
+    adder_knee_width: float = 0.085    # of y_limit, e-fold of the adder's virtual-ground error
+    adder_limit_error: float = 0.08    # of y_limit, that error at the limit
 
     def changed(self, **values):
         return replace(self, **values)

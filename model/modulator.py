@@ -29,13 +29,8 @@ RELEASE_FORCED = 5
 RELEASE_FORCE = -3 / LEVELS
 RELEASE_CODE = 4                   # elements 0..3 up
 
-# Adder near its output limit, from slow and fast ramps of the adder alone.
-# Typical and slow-cold share this shape. Slow-hot loses more near the limit
-# and fast-cold less, so the model understates slow-hot's overload margin and
-# overstates fast-cold's, where a plain clip already holds DC inputs to 0.86 FS.
+# adder near its output limit
 TOP_PLATES = 67 / 33               # C1, C2 and error-branch cells against CF's 33
-KNEE_WIDTH = 0.085                 # of the limit, e-fold of the virtual-ground error
-LIMIT_ERROR = 0.08                 # of the limit, virtual-ground error at the limit
 KNEE_FOLDS = 8                     # the error is left out below the limit less 8 widths
 
 
@@ -165,8 +160,10 @@ class Modulator:
             limits[self.charge] = limits[self.w1] = self.blocks.v1_limit / FULL_SCALE / k.k1
         if self.blocks.v2_limit:
             limits[self.charge2] = limits[self.w2] = self.blocks.v2_limit / FULL_SCALE / (k.k1 * k.k2)
+        if not (self.blocks.adder_knee_width > 0 and self.blocks.adder_limit_error > 0):
+            raise ValueError("the adder's knee needs a positive width and limit error")
         self.y_limit = self.blocks.y_limit / ADDER_SCALE if self.blocks.y_limit else np.inf
-        self.y_knee = self.y_limit * (1 - KNEE_FOLDS * KNEE_WIDTH)
+        self.y_knee = self.y_limit * max(1 - KNEE_FOLDS * self.blocks.adder_knee_width, 0.0)
         return limits
 
     def _adder_output(self, target):
@@ -182,12 +179,13 @@ class Modulator:
         branch up and can hold the loop in overload after a large step, which
         the transistors leave."""
         limit = self.y_limit
-        width = KNEE_WIDTH * limit
+        width = self.blocks.adder_knee_width * limit
+        at_limit = self.blocks.adder_limit_error * limit
         floor = math.exp(-KNEE_FOLDS)
-        scale = LIMIT_ERROR * limit / (1 - floor)
+        scale = at_limit / (1 - floor)
         gain = 1 + TOP_PLATES
         size = abs(target)
-        if size >= limit + gain * LIMIT_ERROR * limit:
+        if size >= limit + gain * at_limit:
             y = limit
             error = (size - limit) / gain
         else:

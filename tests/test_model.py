@@ -171,6 +171,72 @@ def test_limits_need_both_sides():
         characterise.limit_values({"y_max": 1.6}, "y")
 
 
+def ramp_points(width, at_limit, limit=1.7, offset=-4e-4, linear=1 / 2600):
+    """Held outputs and virtual-ground errors of a slow ramp into the limit,
+    with an offset, a linear error and a knee of the given shape."""
+    y = np.concatenate([np.linspace(0, 1.2, 5), np.linspace(1.25, 1.68, 9), [limit] * 3])
+    error = offset + linear * y + at_limit * limit * np.exp((y / limit - 1) / width)
+    error[-3:] += [0.1, 0.2, 0.3]
+    return y, error
+
+
+def test_knee_fit_reads_back_width_and_limit_error():
+    for width, at_limit in ((0.085, 0.08), (0.06, 0.16), (0.10, 0.13)):
+        knee = characterise.knee_fit(*ramp_points(width, at_limit), 1.7)
+        assert knee.width == pytest.approx(width, rel=1e-3)
+        assert knee.at_limit == pytest.approx(at_limit, rel=1e-3)
+        assert knee.misfit < 0.1
+        assert knee.points >= characterise.KNEE_POINTS
+
+
+def test_knee_fit_leaves_out_the_points_at_the_limit():
+    y, error = ramp_points(0.085, 0.08)
+    error[-3:] += 1.0
+    knee = characterise.knee_fit(y, error, 1.7)
+    assert (knee.width, knee.at_limit) == pytest.approx((0.085, 0.08), rel=1e-3)
+
+
+def test_knee_fit_stops_where_the_output_falls_back():
+    y, error = ramp_points(0.085, 0.08)
+    y[-3:] = [1.6, 1.5, 1.55]
+    error[-3:] = [0.2, 0.3, 0.4]
+    knee = characterise.knee_fit(y, error, 1.7)
+    assert (knee.width, knee.at_limit) == pytest.approx((0.085, 0.08), rel=1e-3)
+
+
+def test_knee_fit_finds_none_without_points_in_the_knee():
+    y, error = ramp_points(0.085, 0.08)
+    assert characterise.knee_fit(y[:8], error[:8], 1.7) is None
+    y[6:] = np.linspace(1.3, 1.0, y.size - 6)
+    assert characterise.knee_fit(y, error, 1.7) is None
+
+
+def test_knee_fit_finds_none_where_the_error_falls_towards_the_limit():
+    y, error = ramp_points(0.085, 0.08)
+    knee = (y > 1.2) & (y < 1.7)
+    error[knee] = 0.2 - error[knee]
+    assert characterise.knee_fit(y, error, 1.7) is None
+
+
+def test_knee_fit_needs_the_linear_error():
+    y, error = ramp_points(0.085, 0.08)
+    with pytest.raises(ng.SimulationError):
+        characterise.knee_fit(y[4:], error[4:], 1.7)
+
+
+def test_knee_values_read_every_period_of_the_ramp():
+    count = len(characterise.knee_ramp()) + 1
+    y = np.concatenate([np.linspace(0, 0.8, 3), np.linspace(1.1, 1.68, count - 3)])
+    error = 0.08 * 1.7 * np.exp((y / 1.7 - 1) / 0.085)
+    figures = {f"knee_y{k}": y[k] for k in range(count)}
+    figures.update({f"knee_g{k}": error[k] for k in range(count)})
+    knee = characterise.knee_values(figures, 1.7)
+    assert (knee.width, knee.at_limit) == pytest.approx((0.085, 0.08), rel=1e-3)
+    del figures[f"knee_g{count - 1}"]
+    with pytest.raises(ng.SimulationError):
+        characterise.knee_values(figures, 1.7)
+
+
 def test_nominal_code_rounds_to_the_nearest_half_step():
     unit = blocks.TAU1 / 177.14
     tau1_at = {c: (128 + 2 * c) * unit for c in (0, 31, 62)}
@@ -434,6 +500,37 @@ def test_adder_keeps_a_third_of_the_excess_at_its_limit(limited):
     output, stored = limited._adder_output(2 * limit)
     assert output == limit
     assert stored == pytest.approx(limit + limit * 33 / 100)
+
+
+def test_adder_knee_comes_from_the_blocks(limited):
+    blocks_default = blocks.as_built(CODE)
+    assert (blocks_default.adder_knee_width, blocks_default.adder_limit_error) == (0.085, 0.08)
+    steep = Modulator(blocks.as_built(CODE).changed(adder_knee_width=0.06, adder_limit_error=0.16,
+                                                    **LIMITED))
+    limit = steep.y_limit
+    assert steep.y_knee == pytest.approx(limit * (1 - 8 * 0.06))
+    for target in (0.8 * limit, 0.95 * limit, 1.1 * limit):
+        output, stored = steep._adder_output(target)
+        error = 0.16 * limit * (math.exp((output - limit) / (0.06 * limit)) - math.exp(-8)) / (1 - math.exp(-8))
+        assert stored - output == pytest.approx(error, abs=1e-9)
+        assert output + (1 + 67 / 33) * error == pytest.approx(target, abs=1e-9)
+    assert steep._adder_output(0.95 * limit)[0] != pytest.approx(limited._adder_output(0.95 * limit)[0])
+
+
+def test_adder_error_at_the_limit_sets_where_the_output_stops():
+    for at_limit in (0.05, 0.16):
+        model = Modulator(blocks.as_built(CODE).changed(adder_limit_error=at_limit, **LIMITED))
+        limit = model.y_limit
+        edge = limit * (1 + (1 + 67 / 33) * at_limit)
+        assert model._adder_output(edge * 0.999)[0] < limit
+        assert model._adder_output(edge * 1.001) == pytest.approx(
+            (limit, limit + (edge * 1.001 - limit) * 33 / 100))
+
+
+def test_adder_knee_needs_a_width_and_an_error():
+    for shape in (dict(adder_knee_width=0.0), dict(adder_limit_error=-0.01)):
+        with pytest.raises(ValueError):
+            Modulator(blocks.as_built(CODE).changed(**shape, **LIMITED))
 
 
 def test_limited_loop_holds_the_tone_peak_as_dc(limited):

@@ -40,7 +40,16 @@ The following table lists the main rows.
 
 The sine row is met again. After the leaner clock generator the phases left 1.36 ns between one phase falling and the other rising, and the sine run carried a third harmonic near −72 dBc (72.07 dB). The phase inputs of the non-overlap NANDs now have long nfets, which widen the gap to 2.24 ns, and the harmonic is gone (failure note 26). The same change raised the iterations a cycle by 5 % at tt and 6 % at ff_cold.
 
-The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, and its release state follows the last calibration decision. What the model still leaves out is the kick-back of the comparators on the adder output, the adder's loss near its limit at each corner (one shape from tt and ss_cold), and every block's noise in transient, which ngspice cannot simulate.
+The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, and its release state follows the last calibration decision. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output and every block's noise in transient, which ngspice cannot simulate.
+
+The following table gives the fitted shape over the five samples of each corner, in fractions of the limit, with the DC range that the model holds before and after the fit (`signoff sim` runs of the model bench on 2026-12-24). At ss_cold sample 3 the adder's output common mode sags on the slow ramp and y falls back before the knee, so that sample keeps the earlier shape of tt and ss_cold, 0.085 and 0.08 (model_adder_knee in `signoff/pending`). The fit at ss_cold sample 1 is the poorest, with one point 19.8 % off the exponential.
+
+| Corner | adder_knee_width | adder_limit_error | dc_bounded_fs, earlier shape | dc_bounded_fs, fitted |
+|---|---|---|---|---|
+| tt | 0.070 to 0.078 | 0.092 to 0.095 | 0.848 to 0.867 | 0.848 to 0.859 |
+| ss_cold | 0.054 to 0.092 | 0.078 to 0.144 | 0.793 to 0.848 | 0.797 to 0.848 |
+| ss_hot | 0.098 to 0.110 | 0.106 to 0.116 | 0.742 to 0.750 | 0.766 to 0.793 |
+| ff_cold | 0.049 to 0.053 | 0.082 to 0.085 | 0.871 to 0.906 | 0.883 to 0.891 |
 
 RST_N may be released as soon as VDD has settled, and no reset delay beyond the supply ramp is needed. The startup bench releases reset as a 0.5 µs supply ramp ends and loads a good trim code at ss_cold and ff_cold (own rows startup_rc1_trim, startup_rc2_trim and startup_adder_cm, met). After calibration the loop may overload for about 60 periods at ss_hot with −0.6 FS at the input, because the DAC follows the last calibration decision through the release period (release_overload in `signoff/pending`).
 
