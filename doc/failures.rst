@@ -257,3 +257,15 @@ In the release period at the end of calibration the DAC followed the last decisi
 =====================================================
 
 At ss_hot the whole-circuit calibration of the nominal die loads code 0, where int1's time constant is 3.6 % short and int2's 5.8 % (top bench characterisation), while the trim bench's five mismatch samples load codes 1 to 3. At that code a DC input of ±0.707 FS from the release state kept the transistors in a limit cycle, thirteen periods at a full-scale code and five away from it, for the whole 220-period record (scratch deck from top.sp, 2026-12-24), and the model with the same block values stayed in it for 4096 periods. The model bench did not see it, because it runs at the code nearest the nominal time constant, not at the code the search loads. Once the quantizer saturates, the adder's output runs past the quantizer's range and the error branch feeds that excess back as quantization error in the next period, which keeps the loop overloaded. The logic now counts full-scale codes in conversion from the top and bottom comparators, and after eight in a row it holds the adder's error branch at zero for two periods, which resets CF and lets the second-order loop recover. In the same deck the transistors then left overload after about 35 periods at +0.707 FS and 38 at −0.707 FS, with the mean of periods 32 to 160 within 0.06 % FS of the input, and the model leaves it after 12 periods at every corner's loaded code. A −3 dBFS tone never gives two full-scale codes in a row in the model, so the clear stays off in normal use.
+
+
+32. The nominal die at slow-hot trims int2 outside the row
+==========================================================
+
+The trim rows run on five mismatch samples a corner, which load codes 1 to 3 at ss_hot. The trim bench on the nominal die at ss_hot (``signoff sim`` with no samples, 2026-12-24) loads code 0 and reads rc1 −3.82 % and rc2 −5.81 %, against ±5 %, and the top bench's calibration loads the same code. Each five-bit search keeps a bit only while its trial stays below the target, so it ends up to one step low, and the sum of the two searches reads up to two half steps, about 4 %, short. int2's time constant also sits about 2 % below int1's at ss_hot, against 1 % above at ff_cold. Four precharge periods instead of two moved the nominal die to code 2 (rc1 +0.14 %, rc2 −2.17 %), but left every sample's code unchanged, so they only moved that die off a decision edge and were not kept. Not fixed. The calibration taps should be placed half a step higher so that the searches round, and int2's bank should track int1's at ss_hot. The item stands as trim_nominal_ss_hot in ``signoff/pending``.
+
+
+33. A slow ramp in place of the adder's fast limit ramp
+=======================================================
+
+To fit the adder's loss near its limit at each corner and sample, a first deck replaced the fast upper ramp with a slow one into the limit, every element low and v1 negative. At ss_cold sample 3 the output common mode sagged during the long stay near the limit, and y_max fell from 1.464 V to 1.167 V, while ff_cold sample 5 gave only three points on the knee. The deck keeps both fast ramps for the limits and adds a slow ramp after them, with four elements high, v1 positive and smaller steps through the knee. A line fitted once to the points below half the limit took up the knee's tail and biased the width by 0.5 to 1.7 % on synthetic points, so the tail is now taken off those points and both are fitted again.
