@@ -257,5 +257,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
      - At ss_cold sample 3 the adder's output common mode sags on the characterisation's slow ramp, so the model keeps the earlier shape of the adder's loss near its limit there.
+   * - trim_nominal_ss_hot
+     - The nominal die at ss_hot loads code 0 and reads rc2 −5.81 % against ±5 % (trim bench without mismatch), because each search truncates and int2's time constant sits about 2 % below int1's there. The trim rows are met on the five mismatch samples of every corner.
 
 int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.
