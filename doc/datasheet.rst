@@ -210,7 +210,7 @@ Supply power, references excluded, is given in section 4 (power row, top bench a
 
 The loop holds DC inputs of either sign from the calibration release up to 0.738 FS at the worst sample of ss_hot and 0.848 FS or more at tt (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23), and the model with the same block values left it after 115 periods at 0.7479 FS.
 
-When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. At ss_hot the whole-circuit calibration of the nominal die loads code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). In the model at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row, so the clear stays off in normal use.
+When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. At ss_hot the whole-circuit calibration of the nominal die loads code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). The overload bench holds that case at ss_hot with −0.707 FS: the last run of three or more full-scale codes must end within 64 conversion periods (overload_recovery) and the mean code must be within 2 % FS of the input (overload_dc). In the model at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row, so the clear stays off in normal use.
 
 SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-23). The peak is 86.96 dB at −3 dBFS at tt.
 

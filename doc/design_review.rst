@@ -80,7 +80,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - No bench applies -3 dBFS, so an overload inside the input range passes every row.
      - Serious
      - The model bench runs -3 dBFS from reset and from the release state and fails if the loop is not bounded. The logic clears the adder's error branch for two periods after eight full-scale codes in a row, which ends the limit cycle that slow-hot at its loaded code held at ±0.707 FS (failure note 31).
-     - Model bench at every corner and sample (peak quantizer input from reset and from the release state, dc_range row); model test of slow-hot's loaded-code blocks at ±0.707 FS with and without the clear; logic bench cases of the clear. The whole-circuit ±0.707 FS run at slow-hot was a scratch deck, not a bench.
+     - Model bench at every corner and sample (peak quantizer input from reset and from the release state, dc_range row); model test of slow-hot's loaded-code blocks at ±0.707 FS with and without the clear; logic bench cases of the clear and the planted fault overload_clear_left_out; the overload bench, −0.707 FS DC through calibration on the whole circuit at ss_hot (own rows overload_recovery and overload_dc).
    * - R14
      - Phase margin passes in conversion and fails in reset.
      - Serious

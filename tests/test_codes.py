@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import codes
+import overload_post
 import top
 from model.spectrum import RecordError
 
@@ -85,3 +86,14 @@ def test_half_gain_reads_half_the_input():
 def test_cut_record_fails():
     with pytest.raises(RecordError):
         top.dc_errors(np.zeros(100))
+
+
+def test_overload_recovery_ends_with_the_last_full_scale_run():
+    levels = np.array([1, 1] + [-7] * 9 + [-3, -7, -7, -5] + [-7, -7, -7] + [-5, -7] * 20)
+    # the run of three ends at index 18, sixteen periods after the first two
+    assert overload_post.recovery(levels, 2) == 16
+
+
+def test_overload_recovery_is_zero_without_a_run():
+    levels = np.array([-5, -7, -7, -5, -7, -3] * 10)
+    assert overload_post.recovery(levels, 0) == 0
