@@ -99,7 +99,7 @@ The IP is specified over the conditions in the following table. The sign-off cor
 4. Results
 ==========
 
-The figures below come from the clean-clone ``.ci/run`` started on 2026-12-23 at 23:45 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
+The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at 04:57 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -110,11 +110,11 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-23 at
      - Source
    * - sine_sndr, −6 dBFS, whole circuit
      - ≥ 78 dB
-     - 78.58 at tt
+     - 82.92 at tt
      - transistors
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
-     - 82.17 to 84.26, lowest at tt sample 3
+     - 81.92 to 84.26, lowest at ss_hot sample 3
      - model
    * - sndr_typical (stretch)
      - ≥ 82 dB
@@ -122,11 +122,11 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-23 at
      - model
    * - dc_transfer, worst of three DC inputs
      - ≤ 2 % FS
-     - 0.179 tt, 0.625 ss_cold, 1.964 ss_hot, 0.134 ff_cold
+     - 0.223 tt, 0.402 ss_cold, 0.268 ss_hot, 0.089 ff_cold
      - transistors
    * - model_agreement
      - ≤ 1 % FS
-     - 0.223 tt, 0.893 ss_cold, 1.786 ss_hot (missed), 0.000 ff_cold
+     - 0.223 tt, 0.223 ss_cold, 0.446 ss_hot, 0.000 ff_cold
      - model against transistors
    * - cal_cycles
      - ≤ 100
@@ -158,8 +158,12 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-23 at
      - transistors
    * - dc_range (own row), 5 samples a corner
      - ≥ 0.707 FS
-     - 0.738 at ss_hot and up
+     - 0.887 at ss_hot and up
      - model
+   * - overload_recovery, overload_dc (own rows), −0.707 FS through calibration at ss_hot
+     - ≤ 64 periods, ≤ 2 % FS
+     - 38 periods, 0.164 % FS
+     - transistors
    * - startup rows (own), reset at the end of the supply ramp
      - ±5 %, ±5 %, ≤ 50 mV
      - ss_cold −0.12 %, −1.20 %, 33.3 mV; ff_cold 0.16 %, 1.33 %, 30.3 mV
@@ -208,11 +212,11 @@ Supply power, references excluded, is given in section 4 (power row, top bench a
 8. Stable input range
 =====================
 
-The loop holds DC inputs of either sign from the calibration release up to 0.738 FS at the worst sample of ss_hot and 0.848 FS or more at tt (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23), and the model with the same block values left it after 115 periods at 0.7479 FS.
+The loop holds DC inputs of either sign from the calibration release up to 0.887 FS at the worst samples of ss_hot and 0.894 FS or more at the other corners (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23, before the overload clear), and the model with the same block values left it after 115 periods at 0.7479 FS.
 
-When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. At ss_hot the whole-circuit calibration of the nominal die loads code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). The overload bench holds that case at ss_hot with −0.707 FS: the last run of three or more full-scale codes must end within 64 conversion periods (overload_recovery) and the mean code must be within 2 % FS of the input (overload_dc). In the model at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row, so the clear stays off in normal use.
+When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. At ss_hot the whole-circuit calibration of the nominal die loads code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). The overload bench holds that case at ss_hot with −0.707 FS: the last run of three or more full-scale codes must end within 64 conversion periods (overload_recovery) and the mean code must be within 2 % FS of the input (overload_dc). In the model without noise at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row (scratch runs, 2026-12-24), so the clear stays off in normal use.
 
-SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-23). The peak is 86.96 dB at −3 dBFS at tt.
+SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-24). The peak is 86.96 dB at −3 dBFS at tt and 85.85 dB at ss_hot.
 
 .. image:: sndr_levels.png
 
@@ -252,7 +256,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - Item
      - Reason
    * - device_evals_tt (own row)
-     - 0.653 million device evaluations a cycle against 0.5 million after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
+     - 0.651 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee

@@ -256,7 +256,7 @@ In the release period at the end of calibration the DAC followed the last decisi
 31. The loop held a limit cycle at −3 dBFS at slow-hot
 =====================================================
 
-At ss_hot the whole-circuit calibration of the nominal die loads code 0, where int1's time constant is 3.6 % short and int2's 5.8 % (top bench characterisation), while the trim bench's five mismatch samples load codes 1 to 3. At that code a DC input of ±0.707 FS from the release state kept the transistors in a limit cycle, thirteen periods at a full-scale code and five away from it, for the whole 220-period record (scratch deck from top.sp, 2026-12-24), and the model with the same block values stayed in it for 4096 periods. The model bench did not see it, because it runs at the code nearest the nominal time constant, not at the code the search loads. Once the quantizer saturates, the adder's output runs past the quantizer's range and the error branch feeds that excess back as quantization error in the next period, which keeps the loop overloaded. The logic now counts full-scale codes in conversion from the top and bottom comparators, and after eight in a row it holds the adder's error branch at zero for two periods, which resets CF and lets the second-order loop recover. In the same deck the transistors then left overload after about 35 periods at +0.707 FS and 38 at −0.707 FS, with the mean of periods 32 to 160 within 0.06 % FS of the input, and the model leaves it after 12 periods at every corner's loaded code. A −3 dBFS tone never gives two full-scale codes in a row in the model, so the clear stays off in normal use.
+At ss_hot the whole-circuit calibration of the nominal die loads code 0, where int1's time constant is 3.6 % short and int2's 5.8 % (top bench characterisation), while the trim bench's five mismatch samples load codes 1 to 3. At that code a DC input of ±0.707 FS from the release state kept the transistors in a limit cycle, thirteen periods at a full-scale code and five away from it, for the whole 220-period record (scratch deck from top.sp, 2026-12-24), and the model with the same block values stayed in it for 4096 periods. The model bench did not see it, because it runs at the code nearest the nominal time constant, not at the code the search loads. Once the quantizer saturates, the adder's output runs past the quantizer's range and the error branch feeds that excess back as quantization error in the next period, which keeps the loop overloaded. The logic now counts full-scale codes in conversion from the top and bottom comparators, and after eight in a row it holds the adder's error branch at zero for two periods, which resets CF and lets the second-order loop recover. In the same deck the transistors then left overload after about 35 periods at +0.707 FS and 38 at −0.707 FS, with the mean of periods 32 to 160 within 0.06 % FS of the input, and the model leaves it after 12 periods at every corner's loaded code. In the model without noise at the four corners' loaded codes, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row (scratch runs), so the clear stays off in normal use.
 
 
 32. The nominal die at slow-hot trims int2 outside the row
