@@ -177,7 +177,7 @@ The sine record has 1024 samples, so its band holds 16 bins and its SNDR scatter
 5. Calibration
 ==============
 
-After reset release the logic runs two five-bit successive-approximation searches of int1's capacitor bank. The first forces the DAC to +3 units (3/7 FS) and compares int1's ramp against the positive calibration tap, and the second forces −3 units against the negative tap. Each trial takes six clock cycles, as given in the following table. The sum of the two five-bit codes is loaded into both banks as a six-bit code in half steps, so their mean is taken without a second rounding and the offsets of int1, int2, the adder and the middle comparator cancel to first order.
+After reset release the logic runs two five-bit successive-approximation searches of int1's capacitor bank. The first forces the DAC to +3 units (3/7 FS) and compares int1's ramp against the positive calibration tap, and the second forces −3 units against the negative tap. Each trial runs with the bank half a step below the trial code, so each search rounds to the nearest step, and takes six clock cycles, as given in the following table. The sum of the two five-bit codes is loaded into both banks as a six-bit code in half steps, so their mean is taken without a second rounding and the offsets of int1, int2, the adder and the middle comparator cancel to first order.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,5 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
      - At ss_cold sample 3 the adder's output common mode sags on the characterisation's slow ramp, so the model keeps the earlier shape of the adder's loss near its limit there.
-   * - trim_nominal_ss_hot
-     - The nominal die at ss_hot loads code 0 and reads rc2 −5.81 % against ±5 % (trim bench without mismatch), because each search truncates and int2's time constant sits about 2 % below int1's there. The trim rows are met on the five mismatch samples of every corner.
 
 int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.

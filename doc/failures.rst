@@ -259,10 +259,14 @@ In the release period at the end of calibration the DAC followed the last decisi
 At ss_hot the whole-circuit calibration of the nominal die loads code 0, where int1's time constant is 3.6 % short and int2's 5.8 % (top bench characterisation), while the trim bench's five mismatch samples load codes 1 to 3. At that code a DC input of ±0.707 FS from the release state kept the transistors in a limit cycle, thirteen periods at a full-scale code and five away from it, for the whole 220-period record (scratch deck from top.sp, 2026-12-24), and the model with the same block values stayed in it for 4096 periods. The model bench did not see it, because it runs at the code nearest the nominal time constant, not at the code the search loads. Once the quantizer saturates, the adder's output runs past the quantizer's range and the error branch feeds that excess back as quantization error in the next period, which keeps the loop overloaded. The logic now counts full-scale codes in conversion from the top and bottom comparators, and after eight in a row it holds the adder's error branch at zero for two periods, which resets CF and lets the second-order loop recover. In the same deck the transistors then left overload after about 35 periods at +0.707 FS and 38 at −0.707 FS, with the mean of periods 32 to 160 within 0.06 % FS of the input, and the model leaves it after 12 periods at every corner's loaded code. In the model without noise at the four corners' loaded codes, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row (scratch runs), so the clear stays off in normal use.
 
 
-32. The nominal die at slow-hot trims int2 outside the row
-==========================================================
+32. The nominal die at slow-hot trimmed int2 outside the row
+============================================================
 
-The trim rows run on five mismatch samples a corner, which load codes 1 to 3 at ss_hot. The trim bench on the nominal die at ss_hot (``signoff sim`` with no samples, 2026-12-24) loads code 0 and reads rc1 −3.82 % and rc2 −5.81 %, against ±5 %, and the top bench's calibration loads the same code. Each five-bit search keeps a bit only while its trial stays below the target, so it ends up to one step low, and the sum of the two searches reads up to two half steps, about 4 %, short. int2's time constant also sits about 2 % below int1's at ss_hot, against 1 % above at ff_cold. Four precharge periods instead of two moved the nominal die to code 2 (rc1 +0.14 %, rc2 −2.17 %), but left every sample's code unchanged, so they only moved that die off a decision edge and were not kept. Not fixed. The calibration taps should be placed half a step higher so that the searches round, and int2's bank should track int1's at ss_hot. The item stands as trim_nominal_ss_hot in ``signoff/pending``.
+The trim rows run on five mismatch samples a corner, which loaded codes 1 to 3 at ss_hot. The trim bench on the nominal die at ss_hot (``signoff sim`` with no samples, 2026-12-24) loaded code 0 and read rc1 −3.82 % and rc2 −5.81 %, against ±5 %, and the top bench's calibration loaded the same code. Each five-bit search kept a bit only while its trial stayed below the target, so it ended up to one step low, and the sum of the two searches read up to two half steps, about 4 %, short. int2's time constant also sits about 2 % below int1's at ss_hot, against 1 % above at ff_cold.
+
+A first attempt with four precharge periods instead of two moved the nominal die to code 2 (rc1 +0.14 %, rc2 −2.17 %), but left every sample's code unchanged, so it only moved that die off a decision edge and was not kept.
+
+For the second attempt the adder level and the middle comparator's decision were saved at every strobe of the nominal die's calibration at the four corners. Against the code that puts int1 on nominal (from rc1 at the loaded code), the adder level at that code was 308.6 mV across at ss_hot and 311.7 to 312.8 mV elsewhere, and a search step is 3.8 % of C1 at ss_hot against 2.0 % at ff_cold. A fixed tap with half a step added can therefore only round at one corner. At ss_hot the level at code 1 (308.4 and 309.0 mV across) was 0.4 to 0.6 % past the taps (307.1 mV), yet both strobes read it as enough capacitance, so both searches stopped at 0. The logic now sets the bank half a step below each trial, so a bit is kept while the trial is less than half a step above the target, and each search rounds at every corner. The taps moved from ±153.75 to ±154.5 mV per side, near the level at the nominal code. With both changes the nominal die loads codes 20, 6, 2 and 50 at tt, ss_cold, ss_hot and ff_cold, with rc1 −0.60, −0.12, +0.14 and +0.16 % and rc2 −1.81, −1.20, −2.17 and +1.33 %. Over five mismatch samples a corner rc1 reads −0.13 to 3.89 % and rc2 −2.22 to 2.31 % (``signoff sim`` runs on 2026-12-24 with the adder before note 34), against −1.93 to 1.78 % and −4.04 to 1.37 % before. The calibration still takes 60.6 cycles. The logic bench now runs every pair of targets in half steps.
 
 
 33. A slow ramp in place of the adder's fast limit ramp

@@ -13,20 +13,21 @@
 * ----------------------------------------------------------------------------
 * 64.29 mV segments are 2143 Ohm (l = 17.56 um at w = 2.85 um, 113.9 Ohm/um
 * plus a 143 Ohm head). The calibration taps split the outer segments at
-* +/-153.75 mV per side, the adder level after three periods of 3/7 FS at
-* the code that puts int1's time constant at 10 kHz on nominal, with half a
-* step added so that each search rounds. That level is taken from the whole
-* circuit and agrees within 0.6 % over the four corners.
+* +/-154.5 mV per side. In the whole circuit the adder level after three
+* periods of 3/7 FS, at the code that puts int1's time constant at 10 kHz on
+* nominal, reads 308.6 mV across at ss_hot and 311.7 to 312.8 mV at the
+* other corners. The logic runs each trial half a step low, so the searches
+* round and the taps sit near that level with no step added.
 
 xr0   vrefn   lm3     VSS sky130_fd_pr__res_high_po w=2.85 l=73.98
-xr1   lm3     ncal_m  VSS sky130_fd_pr__res_high_po w=2.85 l=10.20
-xr2   ncal_m  lm2     VSS sky130_fd_pr__res_high_po w=2.85 l=6.10
+xr1   lm3     ncal_m  VSS sky130_fd_pr__res_high_po w=2.85 l=9.97
+xr2   ncal_m  lm2     VSS sky130_fd_pr__res_high_po w=2.85 l=6.33
 xr3   lm2     lm1     VSS sky130_fd_pr__res_high_po w=2.85 l=17.56
 xr4   lm1     n_0     VSS sky130_fd_pr__res_high_po w=2.85 l=17.56
 xr5   n_0     lp1     VSS sky130_fd_pr__res_high_po w=2.85 l=17.56
 xr6   lp1     lp2     VSS sky130_fd_pr__res_high_po w=2.85 l=17.56
-xr7   lp2     ncal_p  VSS sky130_fd_pr__res_high_po w=2.85 l=6.10
-xr8   ncal_p  lp3     VSS sky130_fd_pr__res_high_po w=2.85 l=10.20
+xr7   lp2     ncal_p  VSS sky130_fd_pr__res_high_po w=2.85 l=6.33
+xr8   ncal_p  lp3     VSS sky130_fd_pr__res_high_po w=2.85 l=9.97
 xr9   lp3     vrefp   VSS sky130_fd_pr__res_high_po w=2.85 l=73.98
 
 * ----------------------------------------------------------------------------

@@ -155,13 +155,16 @@ module rs_cal #(
   assign releasing = phase_next == RELEASE;
   assign loaded    = phase_next == RELEASE || phase_next == RUN;
 
-  // The six-bit sum of both codes is their mean in half steps, so it is
-  // loaded without a second rounding.
+  // Each trial runs with the bank half a step below the trial code, so a bit
+  // is kept while the trial is less than half a step above the target and
+  // the search rounds instead of truncating at every corner. The six-bit sum
+  // of both codes is their mean in half steps, so it is loaded without a
+  // second rounding.
   always_comb begin
     if (loaded)
       trim_next = {1'b0, code_positive_next} + {1'b0, code_next};
     else if (phase_next == PRECHARGE_PHASE)
-      trim_next = {code_next | (5'd1 << bit_index_next), 1'b0};
+      trim_next = {code_next | (5'd1 << bit_index_next), 1'b0} - 6'd1;
     else
       trim_next = trim;
   end
@@ -176,7 +179,7 @@ module rs_cal #(
       code_positive <= 5'd0;
       run_length    <= 4'd0;
       clearing      <= 2'd0;
-      trim          <= 6'd32;
+      trim          <= 6'd31;           // first trial, 16 less half a step
       ready         <= 1'b0;
       cal           <= 1'b1;
       rst1          <= 1'b1;

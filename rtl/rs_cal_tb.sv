@@ -23,8 +23,9 @@ module rs_cal_tb;
   // --------------------------------------------------------------------------
   // Integrator and comparator model
   // --------------------------------------------------------------------------
-  // Each search keeps a bit while the trial bank is below its target: the
-  // positive search reads cmp low then, the negative one high. The middle
+  // Targets are in half steps. Each search keeps a bit while the trial bank
+  // is below its target: the positive search reads cmp low then, the
+  // negative one high. The middle
   // comparator strobes on the falling edge, half a cycle after the adder has
   // sampled, so the model decides at that edge from what the logic drives
   // there, and the logic reads it on the next rising edge.
@@ -41,8 +42,8 @@ module rs_cal_tb;
         $display("FAIL: tap or holds released at a read strobe (t=%0t)", $time);
         failures++;
       end
-      if (tap_n) cmp <= !(trim[5:1] < target_positive);
-      else       cmp <= (trim[5:1] < target_negative);
+      if (tap_n) cmp <= !(trim < target_positive);
+      else       cmp <= (trim < target_negative);
     end
   end
 
@@ -82,10 +83,10 @@ module rs_cal_tb;
       end
     end
 
-    // a five-bit search keeps a bit while the trial stays below the target,
-    // so it ends one below the target, within 0 to 31
-    expected_positive = positive == 0 ? 0 : (positive > 32 ? 31 : positive - 1);
-    expected_negative = negative == 0 ? 0 : (negative > 32 ? 31 : negative - 1);
+    // the trial bank sits half a step below the trial, so a five-bit search
+    // ends at the nearest whole step, a tie going down, within 0 to 31
+    expected_positive = positive / 2 > 31 ? 31 : positive / 2;
+    expected_negative = negative / 2 > 31 ? 31 : negative / 2;
     if (!ready || cycles > 100) begin
       $display("FAIL: READY after %0d cycles", cycles);
       failures++;
@@ -130,9 +131,9 @@ module rs_cal_tb;
   endtask
 
   initial begin
-    // every pair of codes, odd sums included, and targets past the range
-    for (int p = 0; p <= 33; p++)
-      for (int n = 0; n <= 33; n++)
+    // every pair of targets, odd and even, and targets past the range
+    for (int p = 0; p <= 66; p++)
+      for (int n = 0; n <= 66; n++)
         search(p, n);
 
     // overload clear in conversion, at the top and at the bottom
