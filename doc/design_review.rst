@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - A bank of 0.77 to 1.43 puts 1.10 of nominal at mid code and misses slow-hot and fast-cold.
      - Serious
      - Taps target nominal RC; banks span 0.72 to 1.42; C2 is built from C1's unit cell.
-     - Trim bench prints the code at every corner with ``rc1_trim`` and ``rc2_trim``. At this landing ss_hot reaches code 0, so both rows are open.
+     - Trim bench prints the code at every corner and sample with ``rc1_trim`` and ``rc2_trim``, and without mismatch for the nominal die (failure note 32).
    * - R3
      - int2 at 2 MHz and 40 dB reads 6 to 16% slow, and it takes int1's code.
      - Serious
@@ -167,12 +167,12 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - The model in model_agreement is built from the trim code, not from block simulations.
      - Serious
      - One characterisation for the model and top benches (``benches/characterise.py``), run by the top bench at the code its calibration loaded.
-     - ``model_agreement`` from the top bench at every corner, with the model's release state following the last calibration decision as the transistors do (failure note 27). It is met at tt, ss_cold and ff_cold and missed at ss_hot (1.786 % FS), where the overload after release (listed as release_overload) sets the figure.
+     - ``model_agreement`` from the top bench at every corner, with the model's release state following the last calibration decision as the transistors do (failure note 27). The release period holds the DAC at +1 unit (failure note 30), and the row is met at every corner.
    * - R26
      - The model and the transistors part in overload, and the model's DC range has little margin.
      - Serious
      - The model's adder loses charge near its limit as the transistors' does (failure note 28), and the model bench runs DC inputs of ±0.707 FS from the release state at every corner and sample and prints the DC range it holds.
-     - The model bench's DC runs, which fail the bench when unbounded, and the project's row dc_range (at least 0.707 FS). A whole-circuit step of 0.75 FS at ss_cold was compared once with the model (scratch deck). The shape of the loss near the limit is fitted at each corner and sample to a slow ramp of the adder, except at ss_cold sample 3, listed as model_adder_knee.
+     - The model bench's DC runs, which fail the bench when unbounded, and the project's row dc_range (at least 0.707 FS). A whole-circuit step of 0.75 FS at ss_cold was compared once with the model (scratch deck). The shape of the loss near the limit is fitted at each corner and sample to a slow ramp of the adder (failure notes 33 and 34).
    * - R27
      - The strobe rose before the hold switches opened.
      - Minor
