@@ -615,9 +615,9 @@ def characterise(code=None):
     y_limit, = limit_values(adder, "y")
 
     # the adder's knee
-    # A ramp that climbs through too few points of the knee yields no fit.
-    # Its blocks keep the shape read at tt and ss_cold, and adder_knee_points
-    # reads 0.
+    # A sample whose output common mode sags on the slow ramp, so that y falls
+    # back before it reaches the knee, yields no fit. Its blocks keep the
+    # shape read at tt and ss_cold, and adder_knee_points reads 0.
     knee = knee_values(adder, y_limit)
     shape = {} if knee is None else dict(adder_knee_width=knee.width, adder_limit_error=knee.at_limit)
 

@@ -259,5 +259,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
      - 0.651 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
+   * - model_adder_knee
+     - At ss_cold sample 3 the adder's output common mode sags on the characterisation's slow ramp, because its common-mode refresh switches sit near threshold with an output at a rail, so the model keeps the earlier shape of the adder's loss near its limit there. Low-threshold switches fix it but push the whole circuit past its iteration budget at ff_cold (failure note 34).
 
 int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.

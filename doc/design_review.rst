@@ -172,7 +172,7 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - The model and the transistors part in overload, and the model's DC range has little margin.
      - Serious
      - The model's adder loses charge near its limit as the transistors' does (failure note 28), and the model bench runs DC inputs of ±0.707 FS from the release state at every corner and sample and prints the DC range it holds.
-     - The model bench's DC runs, which fail the bench when unbounded, and the project's row dc_range (at least 0.707 FS). A whole-circuit step of 0.75 FS at ss_cold was compared once with the model (scratch deck). The shape of the loss near the limit is fitted at each corner and sample to a slow ramp of the adder (failure notes 33 and 34).
+     - The model bench's DC runs, which fail the bench when unbounded, and the project's row dc_range (at least 0.707 FS). A whole-circuit step of 0.75 FS at ss_cold was compared once with the model (scratch deck). The shape of the loss near the limit is fitted at each corner and sample to a slow ramp of the adder, except at ss_cold sample 3, listed as model_adder_knee (failure notes 33 and 34).
    * - R27
      - The strobe rose before the hold switches opened.
      - Minor

@@ -275,7 +275,9 @@ For the second attempt the adder level and the middle comparator's decision were
 To fit the adder's loss near its limit at each corner and sample, a first deck replaced the fast upper ramp with a slow one into the limit, every element low and v1 negative. At ss_cold sample 3 the output common mode sagged during the long stay near the limit, and y_max fell from 1.464 V to 1.167 V, while ff_cold sample 5 gave only three points on the knee. The deck keeps both fast ramps for the limits and adds a slow ramp after them, with four elements high, v1 positive and smaller steps through the knee. A line fitted once to the points below half the limit took up the knee's tail and biased the width by 0.5 to 1.7 % on synthetic points, so the tail is now taken off those points and both are fitted again.
 
 
-34. The adder's common-mode refresh switches sat near threshold at slow-cold
+34. The adder's common-mode refresh switches sit near threshold at slow-cold
 ============================================================================
 
-At ss_cold sample 3 the slow ramp of the characterisation's adder deck took yn to 0 V, and y then fell back from 1.30 V to 1.08 V while the virtual-ground error rose, so no knee was fitted there. In the same deck with the adder's nodes saved (scratch runs, 2026-12-24), yn at 0 V made the refresh capacitor's plate scn step by 0.88 V each phase, which lifted sbn to 1.66 V at the start of phi2. xsd, which returns sbn to vbn, has vbn (0.77 V) on its source, and in that sample its threshold with body bias was 0.97 V against 0.93 V of gate drive (0.86 V for xsc on the other side). sbn ended phi2 near 1.49 V instead of 0.77 V, and in phi1 that charge moved cm from 0.14 V below the output common mode to 0.23 V above it. The sinks then pulled yp down and the output common mode fell from 0.90 V to 0.56 V. Sample 1 showed the same to a lesser degree, with sbn at 1.38 V, a fast-ramp limit of 1.597 V and a knee misfit of 19.8 %. The four switches to vbn and cm are now lvt at l = 0.35 µm like the other mid-rail switches, with the same MOSFET count. sbn then stays at vbn, the output common mode is still 0.84 V at the top of the ramp, and sample 3 fits ten points with a width of 0.0895 and an error of 0.0736 of its 1.676 V limit (misfit 3.4 %). At tt, ss_cold, ss_hot and ff_cold the stability bench's loop gains are unchanged and its margins move by at most 0.02°. At the same corners adder_check's coefficients and β move by at most 0.002 % and its settling time by at most 0.05 ns, and its output common-mode error fell from 9.97 to 2.04 mV at ss_cold and rose by at most 1.3 mV elsewhere. The knee fits at ss_hot and ff_cold moved by less than 0.003 of the limit. The kit draws the lvt device's mismatch in a different order, so every later device of a sample, the adder's capacitors included, takes a new draw. adder_loop_db follows the capacitors' mismatch in the loop-gain deck and spans 47 to 68 dB in each set of five samples. With the mismatch of the adder's later devices and of the quantizer taken out, the old and new switches read the same loop gain in each of the five samples at ss_cold (59.0 to 59.8 dB).
+At ss_cold sample 3 the slow ramp of the characterisation's adder deck took yn to 0 V, and y then fell back from 1.30 V to 1.08 V while the virtual-ground error rose, so no knee was fitted there. In the same deck with the adder's nodes saved (scratch runs, 2026-12-24), yn at 0 V made the refresh capacitor's plate scn step by 0.88 V each phase, which lifted sbn to 1.66 V at the start of phi2. xsd, which returns sbn to vbn, has vbn (0.77 V) on its source, and in that sample its threshold with body bias was 0.97 V against 0.93 V of gate drive (0.86 V for xsc on the other side). sbn ended phi2 near 1.49 V instead of 0.77 V, and in phi1 that charge moved cm from 0.14 V below the output common mode to 0.23 V above it. The sinks then pulled yp down and the output common mode fell from 0.90 V to 0.56 V. Sample 1 showed the same to a lesser degree, with sbn at 1.38 V, a fast-ramp limit of 1.597 V and a knee misfit of 19.8 %. With the four switches to vbn and cm made lvt at l = 0.35 µm like the other mid-rail switches, with the same MOSFET count, sbn stays at vbn, the output common mode is still 0.84 V at the top of the ramp, and sample 3 fitted ten points with a width of 0.0895 and an error of 0.0736 of its 1.676 V limit (misfit 3.4 %). At tt, ss_cold, ss_hot and ff_cold the stability bench's loop gains were unchanged and its margins moved by at most 0.02°. At the same corners adder_check's coefficients and β moved by at most 0.002 % and its settling time by at most 0.05 ns, and its output common-mode error fell from 9.97 to 2.04 mV at ss_cold and rose by at most 1.3 mV elsewhere. The knee fits at ss_hot and ff_cold moved by less than 0.003 of the limit. The kit draws the lvt device's mismatch in a different order, so every later device of a sample, the adder's capacitors included, took a new draw. adder_loop_db follows the capacitors' mismatch in the loop-gain deck and spans 47 to 68 dB in each set of five samples. With the mismatch of the adder's later devices and of the quantizer taken out, the old and new switches read the same loop gain in each of the five samples at ss_cold (59.0 to 59.8 dB).
+
+That change was not kept. With it and the calibration change of note 32, the whole circuit took 998.0 Newton iterations a cycle at ff_cold, 1.004 million device evaluations against the 1.0 of device_evals_ff_cold (CI run of 2026-12-24, 07:34 UTC), against 989.0 with the calibration change alone and 971.4 before both. The same switches at l = 0.15 and 0.5 µm, or lvt on the vbn side only, read 995.1 to 1039.8 (cpu bench, ``signoff sim`` runs on 2026-12-24), so the count moves by a few percent with any change near these switches and none of the variants fitted under the row. The switches stay regular nfets, and the adder can still pump cm while an output sits at a rail, for at most the eight full-scale periods before the overload clear in the loop. The item stays open as model_adder_knee in ``signoff/pending``, after three recorded attempts (the two decks of note 33 and this one), until the whole circuit's iteration count leaves room for the lvt switches.

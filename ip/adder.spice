@@ -64,18 +64,14 @@ xsan    scp    p2     VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29
 xsap    scp    p2b    VCM    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbn    scn    p2     VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbp    scn    p2b    VCM    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The switches to vbn and cm are lvt at l = 0.35 um. With an output at a
-* rail the refresh capacitor lifts its far plate by up to 0.9 V, and a
-* regular nfet with vbn or cm on its source is near threshold at ss_cold.
-* The charge it left raised cm and the output common mode sagged.
-xsc     sbp    p2     vbn    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ vbn on the source
-xsd     sbn    p2     vbn    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ vbn on the source
+xsc     sbp    p2     vbn    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd     sbn    p2     vbn    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsen    scp    p1     yp     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsep    scp    p1b    yp     VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfn    scn    p1     yn     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfp    scn    p1b    yn     VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsg     sbp    p1     cm     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ cm on the source
-xsh     sbn    p1     cm     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ cm on the source
+xsg     sbp    p1     cm     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh     sbn    p1     cm     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Switch control
