@@ -25,10 +25,10 @@ module rs_cal_tb;
   // --------------------------------------------------------------------------
   // Targets are in half steps. Each search keeps a bit while the trial bank
   // is below its target: the positive search reads cmp low then, the
-  // negative one high. The middle
-  // comparator strobes on the falling edge, half a cycle after the adder has
-  // sampled, so the model decides at that edge from what the logic drives
-  // there, and the logic reads it on the next rising edge.
+  // negative one high. The middle comparator strobes on the falling edge,
+  // half a cycle after the adder has sampled, so the model decides at that
+  // edge from what the logic drives there, and the logic reads it on the
+  // next rising edge.
 
   int unsigned target_positive;
   int unsigned target_negative;

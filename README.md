@@ -58,7 +58,7 @@ The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at
 
 ### 1.1 Run time
 
-The whole circuit costs 642.9 Newton iterations a clock cycle at tt and 989.0 at ff_cold with 1006 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took 32 minutes on this host, 23 of them in the spec check, where the sine run alone took 22.7 minutes, the top run at ff_cold 17.9 and the overload run 4.4. On a host 3.5 times slower the sine run would take about 80 minutes, at its 80-minute limit with no margin, which is why the count at tt (0.647 million against 0.5) stays in the pending list. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
+The whole circuit costs 642.9 Newton iterations a clock cycle at tt and 989.0 at ff_cold with 1006 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took 32 minutes on this host, 23 of them in the spec check, where the sine run alone took 22.7 minutes, the top run at ff_cold 17.9 and the overload run 4.4. A second clean-clone run of the same circuit, started at 09:36 UTC, read the same figures, and its sine run took 32.6 minutes. On a host 3.5 times slower the sine run would take 80 to 114 minutes, against its 80-minute limit, which is why the count at tt (0.647 million against 0.5) stays in the pending list. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
 ### 1.2 Layout
 
