@@ -51,7 +51,7 @@ The following table lists the pins of the subcircuit ``rudder_sigma`` in ``ip/ru
      - 5 µA into the pin, into an nfet diode to VSS
    * - CLK
      - digital input
-     - 3.2 MHz clock, 50 % duty cycle, 20 ps rms jitter in the benches
+     - 3.2 MHz clock, 50 % duty cycle, swinging from VSS to VDD with 0.5 ns edges from a 50 Ω source, 20 ps rms jitter in the sine bench
    * - RST_N
      - digital input
      - active-low reset, synchronous release on a rising CLK edge
@@ -65,7 +65,9 @@ The following table lists the pins of the subcircuit ``rudder_sigma`` in ``ip/ru
      - digital output
      - high once calibration has ended and conversion runs
 
-The output level is the number of T bits high, 0 to 7, mapped to (2·count − 7)/7 of full scale. The comparators decide at the falling edge of CLK, and T0 to T6 change a few nanoseconds later (3.2 ns at ff_cold and 6.1 ns at ss_cold, quantizer ramp bench) and hold for a whole period, so they are read on the next rising edge of CLK.
+The output level is the number of T bits high, 0 to 7, mapped to (2·count − 7)/7 of full scale. The comparators decide at the falling edge of CLK, and T0 to T6 change a few nanoseconds later and hold for a whole period, so they are read on the next rising edge of CLK.
+
+Every bench of the project drives CLK from VSS to VDD with 0.5 ns edges, and every whole-circuit bench does so through 50 Ω, so the figures of this datasheet hold for that clock. A CLK driven directly by a standard-cell buffer, whose edges are much faster, fails the sine_sndr row at tt with a third harmonic. With such edges the comparators' retiming latches switch T0 to T6 at instants that depend on the comparator and on the direction of the change, and the widths of the NRZ DAC pulses then follow the signal.
 
 3. Operating conditions
 =======================
@@ -87,7 +89,7 @@ The IP is specified over the conditions in the following table. The sign-off cor
      - −40 °C
      - 27 °C
      - 85 °C
-   * - Clock
+   * - Clock, VSS to VDD, 0.5 ns edges from a 50 Ω source (section 2)
      -
      - 3.2 MHz
      -

@@ -147,7 +147,7 @@ Each comparator holds its decision in a cross-coupled output pair that two-nfet 
 3. Review of the whole circuit
 ==============================
 
-A later review ran the whole circuit as built, profiled its run time and read every block's netlist. The following table gives its six findings with the fix and the test or run that now covers each.
+A later review ran the whole circuit as built, profiled its run time and read every block's netlist. The following table gives its six findings (R24 to R29) and those found after it, with the fix and the test or run that now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -188,4 +188,8 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - Minor
      - Clock generator and comparator stacks reordered. The DAC and adder stack fixes saved no iterations and lowered β, so they were not kept.
      - Quantizer ramp row ``node_excursion`` (0.3 V) at ss_cold and ff_cold for the clock generator and comparators. The DAC and adder nodes are not covered.
-
+   * - R30
+     - A CLK buffer with edges far faster than the benches' 0.5 ns fails sine_sndr at tt with a third harmonic.
+     - Serious
+     - The datasheet names the benches' clock and the failure.
+     - No bench runs a fast clock.
