@@ -111,7 +111,7 @@ The model bench's calibration code is 28, 22, 9 and 49 at the four crossings, in
 
 int2's common-mode loop had 51.1° at slow-hot with RC low, where the low Miller and bank capacitance raise its crossover, against 68.2° at the sign-off corner ss_hot. Its CMFB now runs at twice the current into a 1:2 mirror to the top sources instead of 1:4, which doubles the pole at the mirror's diode node and halves the loop gain, and the margin is 60.6° there and 71.9° at tt (64.5° before). A row at a crossing cannot join the main configuration, because every whole-circuit row without its own corner list would then run at the crossing too (one more top run of an hour), so this case is held by ``make crossings`` outside CI.
 
-The quantizer ramp (comparators, ladder and clock generator) ran once at all four crossings on 2026-12-23, on the clock generator with the wider non-overlap gap, with ``signoff sim benches/crossings.toml quantizer_ramp --corner`` and the four crossings. The following table gives its rows.
+The quantizer ramp (comparators, ladder and clock generator) ran at all four crossings on 2026-12-25, on the present circuit, with ``signoff sim benches/crossings.toml quantizer_ramp --corner`` and the four crossings. The following table gives its rows.
 
 .. list-table::
    :header-rows: 1
@@ -124,45 +124,45 @@ The quantizer ramp (comparators, ladder and clock generator) ran once at all fou
      - ss_hot_rc_low
    * - quantizer_threshold
      - ≤ 0.1 unit
-     - 0.0321
-     - 0.0321
-     - 0.0321
-     - 0.0321
+     - 0.0192
+     - 0.0192
+     - 0.0064
+     - 0.0064
    * - strobe_after_hold
      - ≥ 0.05 ns
      - 0.2355
      - 0.1753
      - 0.1506
-     - 0.2290
+     - 0.2291
    * - inputs_after_hold
      - ≥ 0.05 ns
      - 0.3934
      - 0.2986
      - 0.2419
-     - 0.3929
+     - 0.3930
    * - taps_after_autozero
      - ≥ 0.05 ns
-     - 0.3338
-     - 0.2527
-     - 0.2083
-     - 0.3235
+     - 0.3334
+     - 0.2530
+     - 0.2081
+     - 0.3231
    * - retime_after_strobe
      - 2.5 to 11 ns
-     - 6.108
-     - 5.031
-     - 3.230
-     - 7.482
+     - 5.928
+     - 5.011
+     - 3.241
+     - 7.411
    * - retime_before_reset
      - ≥ 0.1 ns
-     - 0.6284
-     - 0.5905
-     - 0.4042
-     - 0.7327
+     - 0.6295
+     - 0.5847
+     - 0.4068
+     - 0.7370
    * - node_excursion
      - ≤ 0.3 V
-     - 0.1132
-     - 0.1100
-     - 0.1187
-     - 0.1382
+     - 0.1684
+     - 0.1428
+     - 0.1660
+     - 0.1725
 
 Every row is met at every crossing.

@@ -193,3 +193,8 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - Serious
      - The datasheet names the benches' clock and the failure.
      - No bench runs a fast clock.
+   * - R31
+     - crd, which sets the retiming delay, was an ideal capacitor.
+     - Minor
+     - An nfet gate capacitor of 90 fF, whose oxide tracks the long nfet's.
+     - pytest ``test_elements`` fails on any plain R, C or L in ip/ but the parasitic estimates.

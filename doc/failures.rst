@@ -281,3 +281,15 @@ To fit the adder's loss near its limit at each corner and sample, a first deck r
 At ss_cold sample 3 the slow ramp of the characterisation's adder deck took yn to 0 V, and y then fell back from 1.30 V to 1.08 V while the virtual-ground error rose, so no knee was fitted there. In the same deck with the adder's nodes saved (scratch runs, 2026-12-24), yn at 0 V made the refresh capacitor's plate scn step by 0.88 V each phase, which lifted sbn to 1.66 V at the start of phi2. xsd, which returns sbn to vbn, has vbn (0.77 V) on its source, and in that sample its threshold with body bias was 0.97 V against 0.93 V of gate drive (0.86 V for xsc on the other side). sbn ended phi2 near 1.49 V instead of 0.77 V, and in phi1 that charge moved cm from 0.14 V below the output common mode to 0.23 V above it. The sinks then pulled yp down and the output common mode fell from 0.90 V to 0.56 V. Sample 1 showed the same to a lesser degree, with sbn at 1.38 V, a fast-ramp limit of 1.597 V and a knee misfit of 19.8 %. With the four switches to vbn and cm made lvt at l = 0.35 µm like the other mid-rail switches, with the same MOSFET count, sbn stays at vbn, the output common mode is still 0.84 V at the top of the ramp, and sample 3 fitted ten points with a width of 0.0895 and an error of 0.0736 of its 1.676 V limit (misfit 3.4 %). At tt, ss_cold, ss_hot and ff_cold the stability bench's loop gains were unchanged and its margins moved by at most 0.02°. At the same corners adder_check's coefficients and β moved by at most 0.002 % and its settling time by at most 0.05 ns, and its output common-mode error fell from 9.97 to 2.04 mV at ss_cold and rose by at most 1.3 mV elsewhere. The knee fits at ss_hot and ff_cold moved by less than 0.003 of the limit. The kit draws the lvt device's mismatch in a different order, so every later device of a sample, the adder's capacitors included, took a new draw. adder_loop_db follows the capacitors' mismatch in the loop-gain deck and spans 47 to 68 dB in each set of five samples. With the mismatch of the adder's later devices and of the quantizer taken out, the old and new switches read the same loop gain in each of the five samples at ss_cold (59.0 to 59.8 dB).
 
 That change was not kept. With it and the calibration change of note 32, the whole circuit took 998.0 Newton iterations a cycle at ff_cold, 1.004 million device evaluations against the 1.0 of device_evals_ff_cold (CI run of 2026-12-24, 07:34 UTC), against 989.0 with the calibration change alone and 971.4 before both. The same switches at l = 0.15 and 0.5 µm, or lvt on the vbn side only, read 995.1 to 1039.8 (cpu bench, ``signoff sim`` runs on 2026-12-24), so the count moves by a few percent with any change near these switches and none of the variants fitted under the row. The switches stay regular nfets, and the adder can still pump cm while an output sits at a rail, for at most the eight full-scale periods before the overload clear in the loop. The item stays open as model_adder_knee in ``signoff/pending``, after three recorded attempts (the two decks of note 33 and this one), until the whole circuit's iteration count leaves room for the lvt switches.
+
+
+35. The retiming delay was set by an ideal capacitor
+====================================================
+
+crd, the 90 fF capacitor from rdb to VSS that sets the delay of ret with the long nfet xrd1n, was a plain SPICE capacitor, against the specification's rule that resistors and capacitors are the kit's where it has them. No bench or test looked at the kinds of element in the blocks. ``tests/test_elements.py`` now fails on any plain R, C or L in ``ip/`` other than the estimated wire loads (cw_) and int2's plate coupling.
+
+A MIM of 90.0 fF at typical (w = 7.35, l = 5.85) left tt unchanged, but the cap corners moved ret after the strobe from 3.24 to 2.98 ns at ff_cold and from 6.08 to 6.73 ns at ss_cold, and the whole circuit took 1.040 million device evaluations a cycle at ff_cold, against the 1.0 of device_evals_ff_cold (quantizer ramp and cpu benches, ``signoff sim`` runs on 2026-12-25). The ideal capacitor at the MIM's 77.8 fF of that corner read 1.018 million, and it read 0.995 million at 90 fF in the CI run of 2026-12-24, 08:46 UTC.
+
+xcrd is now an nfet gate capacitor (w = l = 3.4 µm), 90.2 fF between 0.9 and 1.8 V at tt. Its oxide tracks the long nfet's, so ret stays within 0.21 ns of its place: 5.00, 5.87 and 3.26 ns after the strobe at tt, ss_cold and ff_cold, against 5.01, 6.08 and 3.24 ns with the ideal capacitor. The whole circuit takes 0.650 million device evaluations a cycle at tt (645.6 iterations, 1007 MOSFETs) and 0.989 million at ff_cold. Near VSS the gate capacitor is depleted and holds far less charge, so the fall of p1 kicks rdb to −0.17 V, against −0.07 V before, and rdb is now the worst node of the quantizer ramp at ss_cold and ff_cold (node_excursion 0.168 and 0.166 V, against 0.116 and 0.079 V, limit 0.3 V). The quantizer ramp and cpu figures come from ``signoff sim`` runs on 2026-12-25.
+
+The gate capacitor, like any kit device in the clock generator, takes a mismatch draw ahead of the blocks that follow the clock generator in each deck, so every later device of a mismatch sample took a new draw. In the new draws the characterisation's adder ramp at ss_cold stalls in samples 3 and 4 before it climbs to the limit, and their knee fits miss a point by 57 and 87 %, where sample 3 of the earlier draws gave no fit (note 34, model_adder_knee). The adder's nodes were not saved in these runs, so the stall was not traced to the common-mode sag of note 34. The lowest model SNDR over five samples at tt fell from 82.17 to 81.56 dB (sample 5), under the stretch row sndr_typical's 82 dB (model bench, ``signoff sim`` runs on 2026-12-25).

@@ -66,16 +66,19 @@ xmb4p   p2     p2b    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=
 * Retiming strobe
 * ----------------------------------------------------------------------------
 * ret is p1 and a late copy of p1. It rises when the long nfet has pulled rdb
-* down, about 3.2 ns after the strobe at ff_cold and 6.1 ns at ss_cold (the
+* down, about 3.3 ns after the strobe at ff_cold and 5.9 ns at ss_cold (the
 * quantizer ramp), and falls with p1b, three stages before the strobe falls. The NOR
 * follows the rdb ramp smoothly, which keeps ret in the same place from cycle
 * to cycle. An inverter that squared rdb up snapped wherever the time step
 * fell and moved ret by up to 0.5 ns.
 
-* long nfet and crd set the delay
+* long nfet and the gate of xcrd set the delay
+* xcrd holds 90 fF between 0.9 and 1.8 V. Its oxide tracks the long nfet's,
+* so ret keeps its place over the corners. Near VSS it is depleted, and the
+* fall of p1 kicks rdb about 0.17 V below VSS.
 xrd1n   rdb    p1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrd1p   rdb    p1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-crd     rdb    VSS    90f
+xcrd    VSS    rdb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3.4 l=3.4 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * p1b turns off first, so it sits at the top of the pfet stack and the inner
 * node follows ret down rather than floating at VDD; the wide p1b nfet pulls

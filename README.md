@@ -43,14 +43,14 @@ Both DC rows are now met at every corner. The DAC no longer carries the last cal
 
 The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output and every block's noise in transient, which ngspice cannot simulate.
 
-The following table gives the fitted shape over the five samples of each corner, in fractions of the limit, with the DC range that the model holds with the earlier shape and with the fitted one (`signoff sim` runs of the model bench on 2026-12-24, before the overload clear of failure note 31). At ss_cold sample 3 the adder's output common mode sags on the slow ramp and y falls back before the knee, so that sample keeps the earlier shape of tt and ss_cold, 0.085 and 0.08 (model_adder_knee in `signoff/pending`). The fit at ss_cold sample 1 is the poorest, with one point 19.8 % off the exponential.
+The following table gives the fitted shape over the five samples of each corner, in fractions of the limit, with the largest miss of a knee point against the fit and the DC range that the model holds (`signoff sim` runs of the model bench on 2026-12-25). At ss_cold the held output stalls on the slow ramp in samples 3 and 4, for four periods near 1.22 V and for two near 1.11 V, before it climbs to the limit, so their fits are poor (model_adder_knee in `signoff/pending`, failure notes 34 and 35).
 
-| Corner | adder_knee_width | adder_limit_error | dc_bounded_fs, earlier shape | dc_bounded_fs, fitted |
+| Corner | adder_knee_width | adder_limit_error | worst knee point, % | dc_bounded_fs |
 |---|---|---|---|---|
-| tt | 0.070 to 0.078 | 0.092 to 0.095 | 0.848 to 0.867 | 0.848 to 0.859 |
-| ss_cold | 0.054 to 0.092 | 0.078 to 0.144 | 0.793 to 0.848 | 0.797 to 0.848 |
-| ss_hot | 0.098 to 0.110 | 0.106 to 0.116 | 0.742 to 0.750 | 0.766 to 0.793 |
-| ff_cold | 0.049 to 0.053 | 0.082 to 0.085 | 0.871 to 0.906 | 0.883 to 0.891 |
+| tt | 0.074 to 0.083 | 0.093 to 0.096 | 3.5 | 0.902 to 0.906 |
+| ss_cold | 0.066 to 0.228 | 0.035 to 0.102 | 86.7 | 0.898 to 0.910 |
+| ss_hot | 0.102 to 0.115 | 0.112 to 0.121 | 4.2 | 0.895 to 0.898 |
+| ff_cold | 0.053 to 0.058 | 0.079 to 0.086 | 6.6 | 0.902 to 0.906 |
 
 RST_N may be released as soon as VDD has settled, and no reset delay beyond the supply ramp is needed. The startup bench releases reset as a 0.5 µs supply ramp ends and loads a good trim code at ss_cold and ff_cold (own rows startup_rc1_trim, startup_rc2_trim and startup_adder_cm, met). In the release period after calibration both DAC forces hold the DAC at +1 unit, so the DAC lines no longer carry the last calibration decision into conversion (failure note 30). In conversion the logic holds the adder's error branch at zero for two periods after eight full-scale codes in a row, which ends the limit cycle that slow-hot at its loaded code held at ±0.707 FS (failure note 31).
 
