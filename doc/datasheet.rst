@@ -101,7 +101,7 @@ The IP is specified over the conditions in the following table. The sign-off cor
 4. Results
 ==========
 
-The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at 08:46 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
+The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at 04:41 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -112,23 +112,23 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at
      - Source
    * - sine_sndr, −6 dBFS, whole circuit
      - ≥ 78 dB
-     - 78.61 at tt
+     - 79.27 at tt
      - transistors
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
-     - 81.92 to 84.42, lowest at ss_hot sample 3
+     - 81.29 to 84.42, lowest at ff_cold sample 5
      - model
    * - sndr_typical (stretch)
      - ≥ 82 dB
-     - 82.17 to 83.95
+     - 81.56 to 83.76, missed at sample 5
      - model
    * - dc_transfer, worst of three DC inputs
      - ≤ 2 % FS
-     - 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.089 ff_cold
+     - 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold
      - transistors
    * - model_agreement
      - ≤ 1 % FS
-     - 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.000 ff_cold
+     - 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold
      - model against transistors
    * - cal_cycles
      - ≤ 100
@@ -140,7 +140,7 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at
      - transistors
    * - rc1_trim, rc2_trim, 5 samples a corner
      - ±5 %
-     - −0.13 to 3.89 and −2.22 to 2.31
+     - −1.93 to 2.04 and −4.04 to 1.37, rc2 lowest at ss_hot sample 3 (code 1)
      - transistors
    * - int1_noise, 100 Hz to 50 kHz
      - ≤ 20 µV
@@ -160,7 +160,7 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at
      - transistors
    * - dc_range (own row), 5 samples a corner
      - ≥ 0.707 FS
-     - 0.887 at ss_hot and up
+     - 0.8945 at ss_hot and up
      - model
    * - overload_recovery, overload_dc (own rows), −0.707 FS through calibration at ss_hot
      - ≤ 64 periods, ≤ 2 % FS
@@ -168,7 +168,7 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-24 at
      - transistors
    * - startup rows (own), reset at the end of the supply ramp
      - ±5 %, ±5 %, ≤ 50 mV
-     - ss_cold −0.12 %, −1.20 %, 33.4 mV; ff_cold 0.16 %, 1.33 %, 30.5 mV
+     - ss_cold −0.12 %, −1.20 %, 34.4 mV; ff_cold 0.16 %, 1.33 %, 30.1 mV
      - transistors
 
 The spectrum of the whole-circuit sine run at tt of that CI run is shown below, plotted by ``benches/plot_spectrum.py`` (which ``make sine`` also runs).
@@ -197,12 +197,12 @@ After the last decision comes one release period, in which int1, int2 and the ad
 
 .. image:: trim_residues.png
 
-In calibration int1 swings up to 0.452 V a side (trim bench, ff_cold sample 5) and the adder up to 0.237 V a side (ff_cold sample 1), in the CI run of section 4. int1's figure is 2 mV above the plan's 0.45 V. Its output limit is about 0.78 V a side at ss_hot and higher elsewhere (v1_limit_v, model bench), and the trim rows are met at every corner and sample, so the excess is harmless.
+In calibration int1 swings up to 0.447 V a side (trim bench, ff_cold sample 5) and the adder up to 0.244 V a side (ff_cold sample 1), in the CI run of section 4, inside the plan's 0.45 V. int1's output limit is about 0.78 V a side at ss_hot and higher elsewhere (v1_limit_v, model bench).
 
 6. Reset and power-up
 =====================
 
-RST_N may be released as soon as VDD has settled. The startup bench releases reset as a 0.5 µs supply ramp ends and meets its own rows at ss_cold and ff_cold: at ss_cold rc1 −0.12 %, rc2 −1.20 % and the adder's output common mode 33 mV from VCM at the first decision, against 50 mV. No reset delay beyond the supply ramp is needed. IBIAS, VCM and the references must be present before reset is released.
+RST_N may be released as soon as VDD has settled. The startup bench releases reset as a 0.5 µs supply ramp ends and meets its own rows at ss_cold and ff_cold: at ss_cold rc1 −0.12 %, rc2 −1.20 % and the adder's output common mode 34 mV from VCM at the first decision, against 50 mV. No reset delay beyond the supply ramp is needed. IBIAS, VCM and the references must be present before reset is released.
 
 With a DC input of −0.6 FS applied through calibration, the last run of full-scale codes ended 8 periods after READY at tt and ff_cold, 20 at ss_cold and 22 at ss_hot (top bench, ``signoff sim`` runs on 2026-12-24, before the rounding calibration of failure note 32). Readings in the first 40 periods after READY should be discarded.
 
@@ -214,11 +214,11 @@ Supply power, references excluded, is given in section 4 (power row, top bench a
 8. Stable input range
 =====================
 
-The loop holds DC inputs of either sign from the calibration release up to 0.887 FS at the worst samples of ss_hot and 0.894 FS or more at the other corners (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23, before the overload clear), and the model with the same block values left it after 115 periods at 0.7479 FS.
+The loop holds DC inputs of either sign from the calibration release up to 0.8945 FS at the worst sample of ss_hot and 0.898 FS or more at the other corners (dc_bounded_fs, model bench, five samples, CI run of section 4), against the −3 dBFS (0.707 FS) of the specification (dc_range row). A −3 dBFS tone from reset and from the release state keeps the quantizer input below 23 units in the model. A whole-circuit step from 0 to 0.75 FS just after release at ss_cold left overload after 104 periods and settled at a mean of 0.7445 FS (scratch deck, 2026-12-23, before the overload clear), and the model with the same block values left it after 115 periods at 0.7479 FS.
 
 When the quantizer saturates, the adder's output runs past the quantizer's range and its error branch would feed that excess back as quantization error. After eight full-scale codes in a row in conversion the logic therefore holds the error branch at zero for two periods, which resets CF. Before the rounding calibration of failure note 32 the whole-circuit calibration of the nominal die at ss_hot loaded code 0, 3.6 % short on int1's time constant and 5.8 % on int2's, and there a DC input of ±0.707 FS from the release state held the transistors in a limit cycle for a whole 220-period record without the clear, and left overload after about 35 and 38 periods with it, the mean of periods 32 to 160 within 0.06 % FS of the input (scratch deck from top.sp, 2026-12-24). The overload bench holds that case at ss_hot with −0.707 FS: the last run of three or more full-scale codes must end within 64 conversion periods (overload_recovery) and the mean code must be within 2 % FS of the input (overload_dc). In the model without noise at the loaded codes of the four corners, tones of 0.707 and 0.75 FS never gave two full-scale codes in a row (scratch runs, 2026-12-24), so the clear stays off in normal use.
 
-SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-24). The peak is 86.96 dB at −3 dBFS at tt and 85.85 dB at ss_hot.
+SNDR against input level from the model, at tt and ss_hot, is shown below (``make datasheet-plots``, level_sweep bench, 2026-12-25). The peak is 86.96 dB at −3 dBFS at tt and 86.46 dB at ss_hot.
 
 .. image:: sndr_levels.png
 
@@ -258,7 +258,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - Item
      - Reason
    * - device_evals_tt (own row)
-     - 0.647 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %.
+     - 0.650 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %. In that run the sine run took 78.5 minutes against its 80-minute limit.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
