@@ -262,6 +262,6 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee
-     - At ss_cold the adder's output stalls on the characterisation's slow ramp in two of five samples, so the model's fit of the adder's loss near its limit misses a point by 57 and 87 % there. In an earlier set of draws the stall was traced to the common-mode refresh switches, which sit near threshold with an output at a rail. Low-threshold switches fix that sag but push the whole circuit past its iteration budget at ff_cold (failure notes 34 and 35).
+     - At ss_cold the adder's output stalls on the characterisation's slow ramp in two of five samples, so the model's fit of the adder's loss near its limit misses a point by 57 and 87 % there. In an earlier set of draws a sag of the adder's output common mode on that ramp was traced to its common-mode refresh switches, which sit near threshold with an output at a rail. Low-threshold switches fix that sag but push the whole circuit past its iteration budget at ff_cold (failure notes 34 and 35).
 
 int2, the adder, the comparators, the DAC and the clock generator are not drawn, and their wire loads are estimates.
