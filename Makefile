@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur crossings datasheet-plots clean
+.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur dac-isi harmonics crossings datasheet-plots clean
 
 all: setup cosim
 
@@ -88,6 +88,32 @@ sine: setup cosim
 
 dac-spur: setup
 	$(PYTHON) benches/dac_spur.py --draws 200
+
+# ----------------------------------------------------------------------------
+# Outside CI: harmonics in band and the DAC's transition charge
+# ----------------------------------------------------------------------------
+# The whole circuit with a tone whose second to fourth harmonics fall in the
+# band, four 1024-period records at each corner, every corner at once: 16
+# ngspice runs of one thread, each about 75 CPU minutes at tt on the host of
+# the README's runs. Each corner's figures and the row's verdict are in
+# build/harmonics-CORNER.log and build/harmonics/CORNER/spec.
+
+HARMONIC_CORNERS ?= tt ss_cold ss_hot ff_cold
+
+harmonics: setup cosim layout
+	@for corner in $(HARMONIC_CORNERS); do \
+	    signoff sim benches/harmonics.toml harmonics --corner $$corner \
+	        --out build/harmonics/$$corner > build/harmonics-$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for corner in $(HARMONIC_CORNERS); do cat build/harmonics-$$corner.log; done; \
+	exit $$status
+
+dac-isi: setup cosim
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim benches/harmonics.toml dac_isi --corner $$corner --schematic \
+	        --out build/dac_isi/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Outside CI: each block's shortest bench at the crossings

@@ -105,14 +105,11 @@ def deck(levels, taps, root, vdd):
 PHASE_LEVELS = [1.0, -1.0, 0.05, -0.05, 6.5, -6.5, 3.0, -5.0, 2.05, -3.95, 7.0, 0.0]
 
 
-def phase_deck(root, vdd, folder):
-    points = level_points(PHASE_LEVELS, +1)
-    stop = (len(PHASE_LEVELS) + 1) * TS
-    return "\n".join([
-        "rudder-sigma comparator phase order and node scan",
-        *ng.header_lines(),
-        f".include {root}/ip/quantizer.spice",
-        ".option num_threads=1 method=trap bypass=1",
+def clocked_quantizer(points):
+    """Supplies, bias, the clock generator on a 50 Ohm clock and the
+    quantizer, its adder output following points (time, yp) through 2 kOhm
+    a side and its taps at VSS."""
+    return [
         "vdd   vdd   0 {vdd}",
         "vrp   vrefp 0 {vrefp}",
         "vrn   vrefn 0 {vrefn}",
@@ -125,7 +122,18 @@ def phase_deck(root, vdd, folder):
         "ryp   ysp   yp 2k",
         "ryn   ysn   yn 2k",
         "xq vdd 0 vrefp vrefn 0 0 yp yn p1 p1b p1e p2 p2b p2e ret",
-        "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer",
+        "+  ib0 ib1 ib2 ib3 ib4 ib5 ib6 t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 quantizer"]
+
+
+def phase_deck(root, vdd, folder):
+    points = level_points(PHASE_LEVELS, +1)
+    stop = (len(PHASE_LEVELS) + 1) * TS
+    return "\n".join([
+        "rudder-sigma comparator phase order and node scan",
+        *ng.header_lines(),
+        f".include {root}/ip/quantizer.spice",
+        ".option num_threads=1 method=trap bypass=1",
+        *clocked_quantizer(points),
         *[f"ct{i} t{i} 0 50f" for i in range(7)],
         ".control",
         f"tran 10n {stop:.6e} 0 10n",

@@ -5,32 +5,63 @@
 * outn resistor to vrefp, which pulls v1 down. force_p sets elements 0..4 up
 * (+3 units), force_n sets 0..1 up (-3 units), for the trim search. Both
 * together set 0..3 up (+1 unit), for the release period after calibration.
+*
+* The two sides of an element are driven through the same gate, the outp
+* side from tb_i and the outn side from t_i, so that a rising and a falling
+* element pass the same edges in the sum of its two sides. The comparator's
+* falling output moves first and its rising output one inverter later, and
+* a side that follows t through one more inverter than the other made the
+* charge of a switching element depend on its direction, an error that
+* follows |code change| and puts even harmonics of the input in band.
+* Each gate is an OAI21, out = !((x | a) & b): b low forces it high, a and
+* b high force it low, and in conversion every gate sits at a low and b
+* high, with x through one series device to each rail.
 
 .subckt dac VDD VSS vrefp vrefn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 + force_p force_n outp outn
 
 * ----------------------------------------------------------------------------
-* Force inversion
+* Force decode, static in conversion
 * ----------------------------------------------------------------------------
+* fpb, fnb: the forces inverted; nof = !(force_p | force_n), anyf its
+* inverse; nfo = !(force_n & !force_p); pfo = !(force_p & !force_n)
 
-xmf1    fpb    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmf2    fpb    force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmf3    fnb    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmf4    fnb    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmf1    fpb    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf2    fpb    force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf3    fnb    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf4    fnb    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf5    nof    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf6    nof    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf7    nofx   force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf8    nof    force_n nofx   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf9    anyf   nof    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf10   anyf   nof    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmf11   nfo    force_n nfox   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf12   nfox   fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf13   nfo    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf14   nfo    fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf15   pfo    force_p pfox   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf16   pfox   fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf17   pfo    force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf18   pfo    fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Element 0
 * ----------------------------------------------------------------------------
 
-* d = t | force_p | force_n
-xm0a    db0    t0     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm0b    db0    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm0c    db0    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm0d    x0a    t0     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm0e    x0b    force_p x0a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm0f    db0    force_n x0b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm0g    d0     db0    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm0h    d0     db0    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = t | force_p | force_n, db its inverse; d from tb0, db from t0
+x0pxn   d0     tb0     d0m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x0pan   d0     VSS     d0m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x0pbn   d0m    nof     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x0pap   d0k    VSS     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x0pxp   d0     tb0     d0k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x0pbp   d0     nof     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x0nxn   db0    t0      db0m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x0nan   db0    anyf    db0m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x0nbn   db0m   VDD     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x0nap   db0k   anyf    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x0nxp   db0    t0      db0k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x0nbp   db0    VDD     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm0pn   ep0    d0     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,15 +91,19 @@ xrn0_7 rn0_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 1
 * ----------------------------------------------------------------------------
 
-* d = t | force_p | force_n
-xm1a    db1    t1     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1b    db1    force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1c    db1    force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1d    x1a    t1     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm1e    x1b    force_p x1a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm1f    db1    force_n x1b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm1g    d1     db1    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm1h    d1     db1    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = t | force_p | force_n, db its inverse; d from tb1, db from t1
+x1pxn   d1     tb1     d1m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x1pan   d1     VSS     d1m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x1pbn   d1m    nof     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x1pap   d1k    VSS     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x1pxp   d1     tb1     d1k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x1pbp   d1     nof     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x1nxn   db1    t1      db1m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x1nan   db1    anyf    db1m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x1nbn   db1m   VDD     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x1nap   db1k   anyf    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x1nxp   db1    t1      db1k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x1nbp   db1    VDD     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm1pn   ep1    d1     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -98,17 +133,19 @@ xrn1_7 rn1_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 2
 * ----------------------------------------------------------------------------
 
-* d = (t & !force_n) | force_p
-xm2a    x2     t2     x2a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2b    x2a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2c    x2     t2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2d    x2     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2e    d2     x2     x2b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2f    x2b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2g    d2     x2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2h    d2     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2i    db2    d2     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2j    db2    d2     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = (t & !force_n) | force_p, db its inverse; d from tb2, db from t2
+x2pxn   d2     tb2     d2m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x2pan   d2     force_n d2m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x2pbn   d2m    fpb     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x2pap   d2k    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x2pxp   d2     tb2     d2k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x2pbp   d2     fpb     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x2nxn   db2    t2      db2m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x2nan   db2    force_p db2m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x2nbn   db2m   nfo     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x2nap   db2k   force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x2nxp   db2    t2      db2k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x2nbp   db2    nfo     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm2pn   ep2    d2     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -138,17 +175,19 @@ xrn2_7 rn2_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 3
 * ----------------------------------------------------------------------------
 
-* d = (t & !force_n) | force_p
-xm3a    x3     t3     x3a    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3b    x3a    fnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3c    x3     t3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3d    x3     fnb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3e    d3     x3     x3b    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3f    x3b    fpb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3g    d3     x3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3h    d3     fpb    VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3i    db3    d3     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3j    db3    d3     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = (t & !force_n) | force_p, db its inverse; d from tb3, db from t3
+x3pxn   d3     tb3     d3m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x3pan   d3     force_n d3m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x3pbn   d3m    fpb     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x3pap   d3k    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x3pxp   d3     tb3     d3k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x3pbp   d3     fpb     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x3nxn   db3    t3      db3m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x3nan   db3    force_p db3m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x3nbn   db3m   nfo     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x3nap   db3k   force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x3nxp   db3    t3      db3k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x3nbp   db3    nfo     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm3pn   ep3    d3     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -178,18 +217,19 @@ xrn3_7 rn3_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 4
 * ----------------------------------------------------------------------------
 
-* d = (t | force_p) & !force_n, so both forces together leave it down (+1 unit)
-* series pfets twice the nfets' width, as in element 0's gate
-xm4a    x4     t4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm4b    x4     force_p VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm4c    x4a    t4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm4d    x4     force_p x4a   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm4e    d4     x4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4f    d4     force_n VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4g    x4b    x4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm4h    d4     force_n x4b   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm4i    db4    d4     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm4j    db4    d4     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = (t | force_p) & !force_n, db its inverse; d from tb4, db from t4
+x4pxn   d4     tb4     d4m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x4pan   d4     force_n d4m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x4pbn   d4m    pfo     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x4pap   d4k    force_n VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x4pxp   d4     tb4     d4k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x4pbp   d4     pfo     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x4nxn   db4    t4      db4m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x4nan   db4    force_p db4m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x4nbn   db4m   fnb     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x4nap   db4k   force_p VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x4nxp   db4    t4      db4k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x4nbp   db4    fnb     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm4pn   ep4    d4     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -219,15 +259,19 @@ xrn4_7 rn4_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 5
 * ----------------------------------------------------------------------------
 
-* d = t & !force_p & !force_n
-xm5a    d5     tb5    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm5b    d5     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm5c    d5     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm5d    x5a    tb5    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm5e    x5b    force_p x5a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm5f    d5     force_n x5b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm5g    db5    d5     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm5h    db5    d5     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = t & !force_p & !force_n, db its inverse; d from tb5, db from t5
+x5pxn   d5     tb5     d5m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x5pan   d5     anyf    d5m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x5pbn   d5m    VDD     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x5pap   d5k    anyf    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x5pxp   d5     tb5     d5k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x5pbp   d5     VDD     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x5nxn   db5    t5      db5m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x5nan   db5    VSS     db5m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x5nbn   db5m   nof     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x5nap   db5k   VSS     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x5nxp   db5    t5      db5k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x5nbp   db5    nof     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm5pn   ep5    d5     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -257,15 +301,19 @@ xrn5_7 rn5_7   outn    VSS sky130_fd_pr__res_high_po w=5.73 l=616.6
 * Element 6
 * ----------------------------------------------------------------------------
 
-* d = t & !force_p & !force_n
-xm6a    d6     tb6    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm6b    d6     force_p VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm6c    d6     force_n VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm6d    x6a    tb6    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm6e    x6b    force_p x6a    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm6f    d6     force_n x6b    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xm6g    db6    d6     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm6h    db6    d6     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* d = t & !force_p & !force_n, db its inverse; d from tb6, db from t6
+x6pxn   d6     tb6     d6m    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x6pan   d6     anyf    d6m    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x6pbn   d6m    VDD     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x6pap   d6k    anyf    VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x6pxp   d6     tb6     d6k    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x6pbp   d6     VDD     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x6nxn   db6    t6      db6m   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x6nan   db6    VSS     db6m   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x6nbn   db6m   nof     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+x6nap   db6k   VSS     VDD    VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x6nxp   db6    t6      db6k   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+x6nbp   db6    nof     VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * drivers, about 150 Ohm on, so their spread is below 0.001 % of 280 kOhm
 xm6pn   ep6    d6     vrefn  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -39,24 +39,31 @@ def power_spectrum(record):
     return np.abs(spectrum) ** 2
 
 
-def sndr_db(record, signal_bin, fs=FS, band=BAND):
-    """SNDR of a coherent record: signal in signal_bin +/- 3 bins, noise and
-    distortion in every other bin of the band above the DC leakage."""
+def band_powers(record, signal_bin, fs=FS, band=BAND, signal_bins=SIGNAL_BINS, dc_bins=DC_BINS):
+    """Signal power in signal_bin +/- signal_bins, and the noise and
+    distortion power in every other bin of the band above dc_bins."""
     x = check_record(record)
     n = x.size
     band_bins = int(np.floor(band / fs * n))
-    if not (DC_BINS <= signal_bin - SIGNAL_BINS and signal_bin + SIGNAL_BINS <= band_bins):
+    if not (dc_bins <= signal_bin - signal_bins and signal_bin + signal_bins <= band_bins):
         raise RecordError(f"signal bin {signal_bin} not inside the band of {band_bins} bins")
 
     power = power_spectrum(x)
     bins = np.arange(power.size)
-    signal = np.abs(bins - signal_bin) <= SIGNAL_BINS
-    noise = (bins > DC_BINS) & (bins <= band_bins) & ~signal
+    signal = np.abs(bins - signal_bin) <= signal_bins
+    noise = (bins > dc_bins) & (bins <= band_bins) & ~signal
 
     signal_power = power[signal].sum()
     noise_power = power[noise].sum()
     if noise_power <= 0:
         raise RecordError("no noise in the band")
+    return signal_power, noise_power
+
+
+def sndr_db(record, signal_bin, fs=FS, band=BAND):
+    """SNDR of a coherent record: signal in signal_bin +/- 3 bins, noise and
+    distortion in every other bin of the band above the DC leakage."""
+    signal_power, noise_power = band_powers(record, signal_bin, fs, band)
     return 10 * np.log10(signal_power / noise_power)
 
 
