@@ -57,7 +57,7 @@ The following table lists the pins of the subcircuit ``rudder_sigma`` in ``ip/ru
      - active-low reset, synchronous release on a rising CLK edge
    * - T0 to T6
      - digital output
-     - thermometer code, T0 the lowest threshold
+     - thermometer code, T0 the lowest threshold; each T also drives the outn gate of its DAC element, and the harmonic and DAC transition benches load it with one kit buffer input (sky130_fd_sc_hd__buf_2)
    * - TRIM0 to TRIM5
      - digital output
      - loaded trim code, for test
@@ -67,7 +67,7 @@ The following table lists the pins of the subcircuit ``rudder_sigma`` in ``ip/ru
 
 The output level is the number of T bits high, 0 to 7, mapped to (2·count − 7)/7 of full scale. The comparators decide at the falling edge of CLK, and T0 to T6 change a few nanoseconds later and hold for a whole period, so they are read on the next rising edge of CLK.
 
-Every bench of the project drives CLK from VSS to VDD with 0.5 ns edges, and every whole-circuit bench does so through 50 Ω, so the figures of this datasheet hold for that clock. A CLK driven directly by a standard-cell buffer, whose edges are much faster, fails the sine_sndr row at tt with a third harmonic. With such edges the comparators' retiming latches switch T0 to T6 at instants that depend on the comparator and on the direction of the change, and the widths of the NRZ DAC pulses then follow the signal.
+Every bench of the project drives CLK from VSS to VDD with 0.5 ns edges, and every whole-circuit bench does so through 50 Ω, so the figures of this datasheet hold for that clock. With the DAC's earlier element drivers, a CLK driven directly by a standard-cell buffer, whose edges are much faster, failed the sine_sndr row at tt with a third harmonic: the comparators' retiming latches then switched T0 to T6 at instants that depended on the comparator and on the direction of the change, and the widths of the NRZ DAC pulses followed the signal. The element drivers now cancel the direction (failure note 36), but no bench has run such a clock with them.
 
 3. Operating conditions
 =======================
@@ -113,6 +113,10 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
    * - sine_sndr, −6 dBFS, whole circuit
      - ≥ 78 dB
      - 79.27 at tt
+     - transistors
+   * - harmonic_sndr (own row, outside CI), −6 dBFS at 12.5 kHz, whole circuit, four records a corner
+     - ≥ 78 dB
+     - 81.98 at tt, 77.47 at ss_cold (missed) (``make harmonics``, ``signoff sim`` runs started on 2026-12-25 at 14:58 UTC); not run at ss_hot and ff_cold
      - transistors
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
@@ -259,6 +263,8 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
      - Reason
    * - device_evals_tt (own row)
      - 0.650 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %. In that run the sine run took 78.5 minutes against its 80-minute limit.
+   * - harmonic_sndr (own row)
+     - The whole circuit with a tone whose second to fourth harmonics fall in band reads 77.47 dB at ss_cold, its third harmonic at −79.4 dBc, whose cause was not traced (failure note 36). It was not run at ss_hot and ff_cold. A record takes about 75 CPU minutes at tt on this host, and by the device evaluations a cycle about 1.5 times as long at ff_cold.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee

@@ -198,3 +198,8 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - Minor
      - An nfet gate capacitor of 90 fF, whose oxide tracks the long nfet's.
      - pytest ``test_elements`` fails on any plain R, C or L in ip/ but the parasitic estimates.
+   * - R32
+     - DAC elements drove their two sides through unequal gates; in-band harmonics at 12.5 kHz put the SNDR under 78 dB.
+     - Serious
+     - Both sides through one OAI21 gate, from tb and t.
+     - ``harmonic_sndr`` (``make harmonics``), ``dac_isi``, pytest ``test_dac_drive``.

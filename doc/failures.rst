@@ -293,3 +293,13 @@ A MIM of 90.0 fF at typical (w = 7.35, l = 5.85) left tt unchanged, but the cap 
 xcrd is now an nfet gate capacitor (w = l = 3.4 µm), 90.2 fF between 0.9 and 1.8 V at tt. Its oxide tracks the long nfet's, so ret stays within 0.21 ns of its place: 5.00, 5.87 and 3.26 ns after the strobe at tt, ss_cold and ff_cold, against 5.01, 6.08 and 3.24 ns with the ideal capacitor. The whole circuit takes 0.650 million device evaluations a cycle at tt (645.6 iterations, 1007 MOSFETs) and 0.989 million at ff_cold. Near VSS the gate capacitor is depleted and holds far less charge, so the fall of p1 kicks rdb to −0.17 V, against −0.07 V before, and rdb is now the worst node of the quantizer ramp at ss_cold and ff_cold (node_excursion 0.168 and 0.166 V, against 0.116 and 0.079 V, limit 0.3 V). The quantizer ramp and cpu figures come from ``signoff sim`` runs on 2026-12-25.
 
 The gate capacitor, like any kit device in the clock generator, takes a mismatch draw ahead of the blocks that follow the clock generator in each deck, so every later device of a mismatch sample took a new draw. In the new draws the characterisation's adder ramp at ss_cold stalls in samples 3 and 4 before it climbs to the limit, and their knee fits miss a point by 57 and 87 %, where sample 3 of the earlier draws gave no fit (note 34, model_adder_knee). The adder's nodes were not saved in these runs, so the stall was not traced to the common-mode sag of note 34. The lowest model SNDR over five samples at tt fell from 82.17 to 81.56 dB (sample 5), under the stretch row sndr_typical's 82 dB (model bench, ``signoff sim`` runs on 2026-12-25).
+
+
+36. The DAC's element drivers put harmonics in band
+====================================================
+
+With a −6 dBFS tone at 12.5 kHz, whose second to fourth harmonics fall in the band, the whole circuit read 73.78 dB at ss_cold, under the specification's 78 dB, and 78.62 dB at tt. The sine row's tone (15.625 kHz) puts only its second and third harmonics in band, and the loop model carries no error of the DAC's transitions, so no row saw it. ``benches/harmonics.py`` runs the whole circuit with that tone over four 1024-period records a corner, each with its own clock jitter draw and input phase, and holds the signal over their mean noise and distortion, with int1's input noise added, at 78 dB (row harmonic_sndr of ``benches/harmonics.toml``, ``make harmonics``, outside CI). Its records read 73.35 to 74.32 dB at ss_cold and 77.94 to 80.96 dB at tt, with the second, third and fourth harmonics at −80.6, −75.7 and −82.5 dBc at ss_cold and −86.2, −81.8 and −83.6 dBc at tt (``signoff sim`` runs started on 2026-12-25 at 13:55 UTC; harmonics read over ±1 bin from the saved records).
+
+Each element drove its two sides through different paths. Elements 0 and 1 drove the outn side from t through a NOR gate and the outp side one inverter later, elements 2 to 4 the outp side through a two-level gate and the outn side one inverter later, and elements 5 and 6 started from tb. In the comparator's retiming latch a set stack pulls one output down and the cross-coupled pfet then pulls the other up, so the falling output moves first. ``benches/dac_isi.py`` runs the clock generator, the quantizer and the DAC with the adder output stepped to a random code each period and the DAC outputs held at VCM, and fits each period's charge to each element's signed and unsigned change. At tt the elements' charges were delayed unequally, elements 2 to 4 by about 140 ps more than the others (a spread of 152.9 ps), and up to 167.9 ps of an element's charge followed its switching whichever the direction; at ss_cold 197.2 and 243.1 ps. In a thermometer DAC without rotation the first follows the code and the second |code change|. Added to the DAC of the ideal loop model at −6 dBFS, the two terms put the second and fourth harmonics at −83.7 and −85.5 dBc at tt and −80.2 and −82.3 dBc at ss_cold, near the whole circuit's, and cost 7.95 and 10.91 dB of the model's SNDR. They put the third harmonic below −98 dBc, so they do not account for the whole circuit's third.
+
+Both sides of each element are now driven through the same gate, an OAI21 with its force inputs static in conversion, the outp side from tb and the outn side from t. A rising and a falling element then pass the same two edges in the sum of their sides, whatever the latch's and the gates' own rise and fall, and every element passes the same gates. The force decode keeps the same three forced levels. The spread now reads 55.0, 47.3, 54.0 and 80.1 ps at tt, ss_cold, ff_cold and ss_hot, the direction term 17.1, 12.0, 10.4 and 19.1 ps, and the model's loss 0.38, 0.27, 0.22 and 0.59 dB (``dac_isi``, ``signoff sim`` runs on 2026-12-25). ``tests/test_dac_drive.py`` fails if an element's two gates differ or do not both pass their input in conversion. The DAC has 36 more MOSFETs (1043 in the whole circuit), and the whole circuit took 938.9 Newton iterations a cycle at ff_cold, against 982.1 before, 0.979 million device evaluations against the 1.0 of device_evals_ff_cold (cpu bench, ``signoff sim`` run on 2026-12-25). harmonic_sndr now reads 81.98 dB at tt, its records 80.91 to 84.94 dB and its harmonics at −96.2, −84.4 and −92.1 dBc, and 77.47 dB at ss_cold, still 0.53 dB under the limit, its records 77.03 to 79.09 dB and its harmonics at −90.2, −79.4 and −84.0 dBc (``signoff sim`` runs started on 2026-12-25 at 14:58 UTC). The even harmonics fell as the model foretold; the third, which these terms do not explain, is what is left at ss_cold, and its cause was not traced. The row was not run at ss_hot and ff_cold.

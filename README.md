@@ -27,6 +27,7 @@ The following table lists the main rows.
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | 79.27 at tt | transistors |
+| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 81.98 at tt, 77.47 at ss_cold (missed); not run at ss_hot and ff_cold | transistors (section 1.4) |
 | sndr, 5 samples a corner | ≥ 78 dB | 81.29 to 84.42 | model |
 | dc_transfer | ≤ 2 % FS | 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold | transistors |
 | model_agreement | ≤ 1 % FS | 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold | model against transistors |
@@ -41,7 +42,7 @@ The following table lists the main rows.
 
 Both DC rows are met at every corner. The DAC does not carry the last calibration decision into conversion, and a clear of the adder's error branch in overload ends the limit cycle that slow-hot at its loaded code held at −3 dBFS (failure notes 30 and 31). The calibration's searches round to the nearest step at every corner (failure note 32). The sine run loaded code 20 and read 79.27 dB. Its 1024-sample record scatters by a few decibels between circuits that differ only slightly (failure note 26). The mismatch samples were drawn anew when the clock generator's delay capacitor became a kit device (failure note 35), so every figure over samples moved, and ss_hot sample 3 now loads code 1 with rc2 at −4.04 %.
 
-The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output and every block's noise in transient, which ngspice cannot simulate.
+The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output, the timing errors of the DAC's transitions (section 1.4) and every block's noise in transient, which ngspice cannot simulate.
 
 The following table gives the fitted shape over the five samples of each corner, in fractions of the limit, with the largest miss of a knee point against the fit and the DC range that the model holds (`signoff sim` runs of the model bench on 2026-12-25). At ss_cold the held output stalls on the slow ramp in samples 3 and 4, for four periods near 1.22 V and for two near 1.11 V, before it climbs to the limit, so their fits are poor (model_adder_knee in `signoff/pending`, failure notes 34 and 35).
 
@@ -72,6 +73,19 @@ The spectrum below is of the sine run of the CI run above (79.27 dB).
 
 ![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
+### 1.4 Harmonics in band
+
+The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. A record takes about 75 CPU minutes at tt on this host, so the row runs outside CI. The following table gives the runs of 2026-12-25 (`signoff sim`, the earlier DAC started at 13:55 UTC and the present one at 14:58 UTC). The harmonics are read over ±1 bin from the saved records; the runs printed them over ±2 bins, which for the second harmonic took in the skirt of the tone.
+
+| Corner | DAC element drivers | harmonic_sndr, dB | records, dB | HD2, HD3, HD4, dBc |
+|---|---|---|---|---|
+| tt | earlier, unequal | 78.62 | 77.94 to 80.96 | −86.2, −81.8, −83.6 |
+| ss_cold | earlier, unequal | 73.78 (missed) | 73.35 to 74.32 | −80.6, −75.7, −82.5 |
+| tt | one gate for both sides | 81.98 | 80.91 to 84.94 | −96.2, −84.4, −92.1 |
+| ss_cold | one gate for both sides | 77.47 (missed) | 77.03 to 79.09 | −90.2, −79.4, −84.0 |
+
+Each DAC element drove its two sides through different gates, so its charge depended on which element switched and on the direction of the change, which a thermometer DAC turns into distortion (failure note 36). Both sides are now driven through the same gate, the outp side from tb and the outn side from t. `make dac-isi` runs the clock generator, the quantizer and the DAC alone on a random code sequence and fits each period's charge to each element's changes. The spread of the elements' delays and the largest part that follows the direction of the change fell from 152.9 and 167.9 ps to 55.0 and 17.1 ps at tt and from 197.2 and 243.1 ps to 47.3 and 12.0 ps at ss_cold, and the ideal loop model with those errors in its DAC loses 0.38 and 0.27 dB at −6 dBFS against 7.95 and 10.91 dB before (`signoff sim` runs of `dac_isi` on 2026-12-25). With the present drivers it read 54.0 and 10.4 ps at ff_cold and 80.1 and 19.1 ps at ss_hot, a model loss of 0.22 and 0.59 dB. At ss_cold the row still misses by 0.53 dB: the even harmonics fell as the model foretold, but the third, which the DAC's transition errors do not explain, is left at −79.4 dBc, and its cause was not traced. The whole circuit was not run with this tone at ss_hot and ff_cold. The row stands in `signoff/pending` for both reasons.
+
 ## 2. Use
 
 The required tools are ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -83,6 +97,11 @@ The main job sets up the Python environment, builds the calibration logic, runs 
 The tests run pytest and then `signoff run` on each configuration in `signoff/`:
 
     make test
+
+The whole circuit with a tone whose harmonics fall in band at the four corners (section 1.4), sixteen runs of about 75 CPU minutes each at tt, and the DAC's transition charge at the four corners run outside CI by:
+
+    make harmonics
+    make dac-isi
 
 The datasheet's plots of the model's SNDR against input level and of the trim codes and residues are made outside CI, after `make test`, by:
 
