@@ -101,7 +101,7 @@ The IP is specified over the conditions in the following table. The sign-off cor
 4. Results
 ==========
 
-The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at 04:41 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
+The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at 16:34 UTC on this host, unless a line names another run. In that run the sine run had not finished after its 80-minute limit, so its figure comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
      - Source
    * - sine_sndr, −6 dBFS, whole circuit
      - ≥ 78 dB
-     - 79.27 at tt
+     - 79.27 at tt with the earlier DAC drivers (CI run of 04:41 UTC); no value in the run of this section, which did not finish in 80 minutes
      - transistors
    * - harmonic_sndr (own row, outside CI), −6 dBFS at 12.5 kHz, whole circuit, four records a corner
      - ≥ 78 dB
@@ -120,11 +120,11 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
      - transistors
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
-     - 81.29 to 84.42, lowest at ff_cold sample 5
+     - 81.67 to 84.29, lowest at ff_cold sample 5
      - model
    * - sndr_typical (stretch)
      - ≥ 82 dB
-     - 81.56 to 83.76, missed at sample 5
+     - 81.86 to 83.72, missed at sample 5
      - model
    * - dc_transfer, worst of three DC inputs
      - ≤ 2 % FS
@@ -168,14 +168,14 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
      - model
    * - overload_recovery, overload_dc (own rows), −0.707 FS through calibration at ss_hot
      - ≤ 64 periods, ≤ 2 % FS
-     - 28 periods, 0.164 % FS
+     - 28 periods, 0.387 % FS
      - transistors
    * - startup rows (own), reset at the end of the supply ramp
      - ±5 %, ±5 %, ≤ 50 mV
      - ss_cold −0.12 %, −1.20 %, 34.4 mV; ff_cold 0.16 %, 1.33 %, 30.1 mV
      - transistors
 
-The spectrum of the whole-circuit sine run at tt of that CI run is shown below, plotted by ``benches/plot_spectrum.py`` (which ``make sine`` also runs).
+The spectrum of the whole-circuit sine run at tt of the CI run of 04:41 UTC, with the DAC's earlier element drivers, is shown below, plotted by ``benches/plot_spectrum.py`` (which ``make sine`` also runs).
 
 .. image:: sine_spectrum.png
 
@@ -262,7 +262,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - Item
      - Reason
    * - device_evals_tt (own row)
-     - 0.650 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %. In that run the sine run took 78.5 minutes against its 80-minute limit.
+     - 0.658 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %, and the DAC's one-gate drivers 1.2 %. In that run the sine run had not finished after its 80-minute limit; with the earlier drivers it took 78.5 and 69 minutes in two CI runs on this host.
    * - harmonic_sndr (own row)
      - The whole circuit with a tone whose second to fourth harmonics fall in band reads 77.47 dB at ss_cold, its third harmonic at −79.4 dBc, whose cause was not traced (failure note 36). It was not run at ss_hot and ff_cold. A record takes about 75 CPU minutes at tt on this host, and by the device evaluations a cycle about 1.5 times as long at ff_cold.
    * - dac_spur_yield

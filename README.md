@@ -20,15 +20,15 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-25 at 04:41 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 36 of 37 items and missed only device_evals_tt (0.650 million), which stands in `signoff/pending`, and the run ended in SIGNOFF OPEN with the four planted faults of the main configuration and the layout fault of signoff/int1.toml caught (int1: SIGNOFF PASS). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
+The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-25 at 16:34 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 35 of 37 items. It missed device_evals_tt (0.658 million), which stands in `signoff/pending`, and the sine run had not finished after its 80 minutes, so sine_sndr gave no value and the run failed (section 1.1). int1 ended in SIGNOFF PASS with its layout fault caught. The sine figure below comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
 The following table lists the main rows.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | 79.27 at tt | transistors |
+| sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | no value, run not finished in 80 minutes; 79.27 at tt with the earlier DAC drivers (CI run of 04:41 UTC) | transistors |
 | harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 81.98 at tt, 77.47 at ss_cold (missed); not run at ss_hot and ff_cold | transistors (section 1.4) |
-| sndr, 5 samples a corner | ≥ 78 dB | 81.29 to 84.42 | model |
+| sndr, 5 samples a corner | ≥ 78 dB | 81.67 to 84.29 | model |
 | dc_transfer | ≤ 2 % FS | 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold | transistors |
 | model_agreement | ≤ 1 % FS | 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold | model against transistors |
 | cal_cycles | ≤ 100 | 60.11 | transistors |
@@ -37,10 +37,10 @@ The following table lists the main rows.
 | int1_noise, ota1_ugb, ota1_gain (worst, ss_hot) | ≤ 20 µV, ≥ 8 MHz, ≥ 50 dB | 15.44, 9.56, 66.59 | extracted int1 |
 | phase margins, six loops | ≥ 55° | 68.2 and up | transistors |
 | dc_range (own row) | ≥ 0.707 FS | 0.8945 at ss_hot and up | model |
-| overload_recovery, overload_dc (own rows, ss_hot, −0.707 FS) | ≤ 64 periods, ≤ 2 % FS | 28, 0.164 | transistors |
-| device_evals_tt, device_evals_ff_cold (own rows) | ≤ 0.5, ≤ 1.0 million | 0.650 (missed), 0.989 | transistors, cpu bench |
+| overload_recovery, overload_dc (own rows, ss_hot, −0.707 FS) | ≤ 64 periods, ≤ 2 % FS | 28, 0.387 | transistors |
+| device_evals_tt, device_evals_ff_cold (own rows) | ≤ 0.5, ≤ 1.0 million | 0.658 (missed), 0.979 | transistors, cpu bench |
 
-Both DC rows are met at every corner. The DAC does not carry the last calibration decision into conversion, and a clear of the adder's error branch in overload ends the limit cycle that slow-hot at its loaded code held at −3 dBFS (failure notes 30 and 31). The calibration's searches round to the nearest step at every corner (failure note 32). The sine run loaded code 20 and read 79.27 dB. Its 1024-sample record scatters by a few decibels between circuits that differ only slightly (failure note 26). The mismatch samples were drawn anew when the clock generator's delay capacitor became a kit device (failure note 35), so every figure over samples moved, and ss_hot sample 3 now loads code 1 with rc2 at −4.04 %.
+Both DC rows are met at every corner. The DAC does not carry the last calibration decision into conversion, and a clear of the adder's error branch in overload ends the limit cycle that slow-hot at its loaded code held at −3 dBFS (failure notes 30 and 31). The calibration's searches round to the nearest step at every corner (failure note 32). With the DAC's earlier element drivers the sine run loaded code 20 and read 79.27 dB (CI run of 04:41 UTC). Its 1024-sample record scatters by a few decibels between circuits that differ only slightly (failure note 26). The mismatch samples were drawn anew when the clock generator's delay capacitor became a kit device (failure note 35), so every figure over samples moved, and ss_hot sample 3 now loads code 1 with rc2 at −4.04 %.
 
 The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output, the timing errors of the DAC's transitions (section 1.4) and every block's noise in transient, which ngspice cannot simulate.
 
@@ -59,7 +59,7 @@ The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at
 
 ### 1.1 Run time
 
-The whole circuit costs 645.6 Newton iterations a clock cycle at tt and 982.1 at ff_cold with 1007 MOSFETs (cpu bench of the CI run), against 966.6 and 2295.9 with 1053 MOSFETs before the leaner comparator and clock generator. The whole `.ci/run` took 98 minutes on this host, 79 of them in the spec check, where the sine run alone took 78.5 minutes against its 80-minute limit, the top run at ff_cold 59.7 and the overload run 15.1. The CI runs of 2026-12-24 took 22.7 to 32.6, 17.9 and 4.4 minutes for the same runs at nearly the same count (642.9 iterations a cycle at tt), so this host ran about 2.4 to 3.5 times slower, and the sine run came within 1.5 minutes of its limit. The count at tt (0.650 million against 0.5) stays in the pending list for that reason. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
+The whole circuit costs 630.8 Newton iterations a clock cycle at tt and 938.9 at ff_cold with 1043 MOSFETs (cpu bench of the CI run of 16:34 UTC, 0.658 and 0.979 million device evaluations), against 645.6 and 982.1 with 1007 MOSFETs before the DAC's one-gate drivers. The cpu bench runs 20 calibration cycles, in which the DAC is forced and its gates are static. In that CI run the sine run had not finished after its 80-minute limit, with 77.3 CPU minutes spent. For about its first hour three whole-circuit runs of the harmonic row, at the lowest priority, shared the host. With the earlier drivers the sine run took 78.5 and 69 minutes in the two CI runs of 04:41 and 06:21 UTC on this host, and 22.7 to 32.6 minutes on the faster hosts of 2026-12-24. The count at tt stays in the pending list, and the sine run's time on this host is that item's risk. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
 ### 1.2 Layout
 
@@ -69,7 +69,7 @@ The int1 core is drawn by `layout/int1.tcl` from the kit's device generators (`m
 
 ### 1.3 Sine run
 
-The spectrum below is of the sine run of the CI run above (79.27 dB).
+The spectrum below is of the sine run of the CI run of 2026-12-25, 04:41 UTC, with the DAC's earlier element drivers (79.27 dB).
 
 ![Spectrum of the whole-circuit sine run at tt](doc/sine_spectrum.png)
 
