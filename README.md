@@ -20,7 +20,7 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-25 at 16:34 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 35 of 37 items. It missed device_evals_tt (0.658 million), which stands in `signoff/pending`, and the sine run had not finished after its 80 minutes, so sine_sndr gave no value and the run failed (section 1.1). int1 ended in SIGNOFF PASS with its layout fault caught. The sine figure below comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
+The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-25 at 16:34 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 35 of 37 items. It missed device_evals_tt (0.658 million), which stands in `signoff/pending`, and the sine run had not finished after its 80 minutes, so sine_sndr gave no value and the run ended in SIGNOFF FAIL (section 1.1). The four planted faults of the main configuration were caught, and int1 ended in SIGNOFF PASS with its layout fault caught. The run took 94 minutes. The sine figure below comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
 The following table lists the main rows.
 
