@@ -117,7 +117,7 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
    * - harmonic_sndr (own row, outside CI), −6 dBFS at 12.5 kHz, whole circuit, four records a corner
      - ≥ 78 dB
      - 81.98 at tt, 77.47 at ss_cold (missed) (``make harmonics``, ``signoff sim`` runs started on 2026-12-25 at 14:58 UTC); not run at ss_hot and ff_cold
-     - transistors
+     - transistors, schematic with int1 extracted
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
      - 81.67 to 84.29, lowest at ff_cold sample 5

@@ -27,7 +27,7 @@ The following table lists the main rows.
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | no value, run not finished in 80 minutes; 79.27 at tt with the earlier DAC drivers (CI run of 04:41 UTC) | transistors |
-| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 81.98 at tt, 77.47 at ss_cold (missed); not run at ss_hot and ff_cold | transistors (section 1.4) |
+| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 81.98 at tt, 77.47 at ss_cold (missed); not run at ss_hot and ff_cold | transistors, schematic with int1 extracted (section 1.4) |
 | sndr, 5 samples a corner | ≥ 78 dB | 81.67 to 84.29 | model |
 | dc_transfer | ≤ 2 % FS | 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold | transistors |
 | model_agreement | ≤ 1 % FS | 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold | model against transistors |
@@ -75,7 +75,7 @@ The spectrum below is of the sine run of the CI run of 2026-12-25, 04:41 UTC, wi
 
 ### 1.4 Harmonics in band
 
-The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. A record takes about 75 CPU minutes at tt on this host, so the row runs outside CI. The following table gives the runs of 2026-12-25 (`signoff sim`, the earlier DAC started at 13:55 UTC and the present one at 14:58 UTC). The harmonics are read over ±1 bin from the saved records; the runs printed them over ±2 bins, which for the second harmonic took in the skirt of the tone.
+The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. A record takes about 75 CPU minutes at tt on this host, so the row runs outside CI. The following table gives the runs of 2026-12-25 (`signoff sim`, the earlier DAC started at 13:55 UTC and the present one at 14:58 UTC), on the schematic with int1 read from its extracted layout. The `dac_isi` figures below are on the schematic, and the SNDR losses come from the ideal loop model. The harmonics are read over ±1 bin from the saved records; the runs printed them over ±2 bins, which for the second harmonic took in the skirt of the tone.
 
 | Corner | DAC element drivers | harmonic_sndr, dB | records, dB | HD2, HD3, HD4, dBc |
 |---|---|---|---|---|
