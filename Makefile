@@ -12,7 +12,7 @@ RTL     := rtl/rs_cal_cosim.sv rtl/rs_cal.sv
 # Benches call python3 by name, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur dac-isi harmonics crossings datasheet-plots clean
+.PHONY: all setup cosim layout layout-plot test pytest signoff sine dac-spur dac-isi edge-numerics harmonics crossings datasheet-plots clean
 
 all: setup cosim
 
@@ -113,6 +113,12 @@ dac-isi: setup cosim
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	    signoff sim benches/harmonics.toml dac_isi --corner $$corner --schematic \
 	        --out build/dac_isi/$$corner || exit 1; \
+	done
+
+edge-numerics: setup cosim
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim benches/harmonics.toml edge_numerics --corner $$corner --schematic \
+	        --out build/edge_numerics/$$corner || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

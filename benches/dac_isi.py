@@ -49,15 +49,20 @@ def level_points(sequence):
     return points
 
 
-def deck(sequence, root, folder):
+# reltol ten times tighter than the whole-circuit runs', no bypass, and
+# steps of 2 ns at most, for charges read to a small part of a picosecond's
+NUMERICS = (".option num_threads=1 method=trap bypass=0 reltol=1e-4", f"{STEP} {{stop}} 0 {STEP}")
+
+
+def deck(sequence, root, folder, numerics=NUMERICS, table="dac_isi.txt", linearize=True):
+    """numerics: the option line and the tran arguments, {stop} in them."""
     stop = (len(sequence) + 1) * TS
+    options, tran = numerics
     return "\n".join([
         "rudder-sigma quantizer and DAC transition charge",
         *ng.header_lines(),
         f".include {root}/ip/quantizer.spice",
-        "* reltol ten times tighter than the whole-circuit runs', and no",
-        "* bypass, for charges read to a small part of a picosecond's",
-        ".option num_threads=1 method=trap bypass=0 reltol=1e-4",
+        options,
         *clocked_quantizer(level_points(sequence)),
         "xdac vdd 0 vrefp vrefn t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 0 0 outp outn dac",
         "* the adder's switch gates on both outputs, a kit buffer on each T pin",
@@ -68,9 +73,9 @@ def deck(sequence, root, folder):
         "von   outn  0 {vcm}",
         ".control",
         "save i(vop) i(von) " + " ".join(f"v(t{i})" for i in range(7)),
-        f"tran {STEP} {stop:.6e} 0 {STEP}",
-        "linearize i(vop) i(von) " + " ".join(f"v(t{i})" for i in range(7)),
-        f"wrdata {folder}/dac_isi.txt i(vop) i(von) " + " ".join(f"v(t{i})" for i in range(7)),
+        "tran " + tran.format(stop=f"{stop:.6e}"),
+        *(["linearize i(vop) i(von) " + " ".join(f"v(t{i})" for i in range(7))] if linearize else []),
+        f"wrdata {folder}/{table} i(vop) i(von) " + " ".join(f"v(t{i})" for i in range(7)),
         'echo "isi_done = 1"',
         ".endc",
         ".end",

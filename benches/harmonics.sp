@@ -63,9 +63,9 @@ xl13 ready 0 0 vdd vdd l13 sky130_fd_sc_hd__buf_2
 .csparam supply = {vdd}
 
 .control
-* XSPICE cuts trtol to 1 with the logic in the deck; the default of 7
-* halves the CPU time of the long runs.
-set xtrtol=7
+* trtol stays at the 1 that XSPICE sets with the logic in the deck: at
+* the 7 of the other long runs each DAC driver edge falls in one time
+* step, and where that step lands moves the charge the edge delivers.
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 78.125n 352u 0 20n
 let half = supply/2
