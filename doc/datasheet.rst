@@ -101,7 +101,7 @@ The IP is specified over the conditions in the following table. The sign-off cor
 4. Results
 ==========
 
-The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at 16:34 UTC on this host, unless a line names another run. In that run the sine run had not finished after its 80-minute limit, so its figure comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
+The figures below come from the clean-clone ``.ci/run`` started on 2026-12-26 at 02:24 UTC on this host, unless a line names another run. Every row is simulated on the schematic with estimated wire loads, except that int1 is read from its drawn and extracted layout (section 9). The model figures come from the loop model with every block parameter taken from block simulations at the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +112,16 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-25 at
      - Source
    * - sine_sndr, −6 dBFS, whole circuit
      - ≥ 78 dB
-     - 79.27 at tt with the earlier DAC drivers (CI run of 04:41 UTC); no value in the run of this section, which did not finish in 80 minutes
+     - 83.78 at tt
      - transistors
    * - harmonic_sndr (own row, outside CI), −6 dBFS at 12.5 kHz, whole circuit, four records a corner
      - ≥ 78 dB
-     - 81.98 at tt, 77.47 at ss_cold (missed) (``make harmonics``, ``signoff sim`` runs started on 2026-12-25 at 14:58 UTC); not run at ss_hot and ff_cold
+     - 76.28 at tt (missed), 78.00 at ss_cold (``make harmonics`` at trtol 1, ``signoff sim`` runs started on 2026-12-26 at 00:01 UTC); not run at ss_hot and ff_cold at trtol 1
      - transistors, schematic with int1 extracted
+   * - edge_charge_error (own row, outside CI), the DAC's charge at harmonic_sndr's numerics less that at resolved numerics, in band
+     - ≤ −100 dBc
+     - −112.6 at tt, −114.5 at ss_cold, −104.7 at ss_hot, −117.5 at ff_cold (``make edge-numerics``, ``signoff sim`` runs on 2026-12-26); −72.3 to −79.4 at trtol 7
+     - transistors, schematic
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
      - 81.67 to 84.29, lowest at ff_cold sample 5
@@ -262,9 +266,9 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - Item
      - Reason
    * - device_evals_tt (own row)
-     - 0.658 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %, and the DAC's one-gate drivers 1.2 %. In that run the sine run had not finished after its 80-minute limit; with the earlier drivers it took 78.5 and 69 minutes in two CI runs on this host.
+     - 0.658 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %, and the DAC's one-gate drivers 1.2 %. In that run the sine run took 52 minutes on this host; in the CI run of 2026-12-25, 16:34 UTC, it had not finished after its 80-minute limit, and with the earlier drivers it took 78.5 and 69 minutes in two CI runs on this host.
    * - harmonic_sndr (own row)
-     - The whole circuit with a tone whose second to fourth harmonics fall in band reads 77.47 dB at ss_cold, its third harmonic at −79.4 dBc, whose cause was not traced (failure note 36). It was not run at ss_hot and ff_cold. A record takes about 75 CPU minutes at tt on this host, and by the device evaluations a cycle about 1.5 times as long at ff_cold.
+     - At trtol 1 the whole circuit with a tone whose second to fourth harmonics fall in band reads 76.28 dB at tt and 78.00 dB at ss_cold, with the third harmonic at −77.4 and −79.1 dBc, whose cause was not traced (failure note 36). The DAC's charge at these numerics lies within −104.7 to −117.5 dBc of that at resolved numerics (edge_charge_error). It was not run at ss_hot and ff_cold at trtol 1, where a record takes about 110 to 120 CPU minutes on this host, nor at reltol 1e-4 without bypass.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee

@@ -203,3 +203,8 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - Serious
      - Both sides through one OAI21 gate, from tb and t.
      - ``harmonic_sndr`` (``make harmonics``), ``dac_isi``, pytest ``test_dac_drive``.
+   * - R33
+     - At trtol 7 each DAC driver edge fell in one time step, so harmonic_sndr's figures carried an error of the DAC's charge.
+     - Minor
+     - The row runs at trtol 1.
+     - ``edge_charge_error`` (``make edge-numerics``) against dac_isi's numerics.

@@ -20,14 +20,14 @@ The input resistors are 38.0 kΩ rather than the specification's 40 kΩ. The res
 
 ## 1. Results
 
-The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-25 at 16:34 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 35 of 37 items. It missed device_evals_tt (0.658 million), which stands in `signoff/pending`, and the sine run had not finished after its 80 minutes, so sine_sndr gave no value and the run ended in SIGNOFF FAIL (section 1.1). The four planted faults of the main configuration were caught, and int1 ended in SIGNOFF PASS with its layout fault caught. The run took 94 minutes. The sine figure below comes from the CI run of 04:41 UTC the same day, with the DAC's earlier element drivers. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
+The figures below come from a clean-clone `.ci/run` of this circuit started on 2026-12-26 at 02:24 UTC on this host, on the schematic except int1, which is read from its drawn and extracted layout (section 1.2). Its spec check passed 36 of 37 items. It missed device_evals_tt (0.658 million), which stands in `signoff/pending`, and the run ended in SIGNOFF OPEN (section 1.1). The four planted faults of the main configuration were caught, and int1 ended in SIGNOFF PASS with its layout fault caught. The run took 65 minutes, its sine run 52 minutes. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, the calibration and reset requirements and every row with its run. The report of a run, build/signoff/rudder_sigma/report.json, holds every row at every corner.
 
 The following table lists the main rows.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | no value, run not finished in 80 minutes; 79.27 at tt with the earlier DAC drivers (CI run of 04:41 UTC) | transistors |
-| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 81.98 at tt, 77.47 at ss_cold (missed); not run at ss_hot and ff_cold | transistors, schematic with int1 extracted (section 1.4) |
+| sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | 83.78 at tt | transistors |
+| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 76.28 at tt (missed), 78.00 at ss_cold, at trtol 1; not run at ss_hot and ff_cold at trtol 1 | transistors, schematic with int1 extracted (section 1.4) |
 | sndr, 5 samples a corner | ≥ 78 dB | 81.67 to 84.29 | model |
 | dc_transfer | ≤ 2 % FS | 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold | transistors |
 | model_agreement | ≤ 1 % FS | 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold | model against transistors |
@@ -40,7 +40,7 @@ The following table lists the main rows.
 | overload_recovery, overload_dc (own rows, ss_hot, −0.707 FS) | ≤ 64 periods, ≤ 2 % FS | 28, 0.387 | transistors |
 | device_evals_tt, device_evals_ff_cold (own rows) | ≤ 0.5, ≤ 1.0 million | 0.658 (missed), 0.979 | transistors, cpu bench |
 
-Both DC rows are met at every corner. The DAC does not carry the last calibration decision into conversion, and a clear of the adder's error branch in overload ends the limit cycle that slow-hot at its loaded code held at −3 dBFS (failure notes 30 and 31). The calibration's searches round to the nearest step at every corner (failure note 32). With the DAC's earlier element drivers the sine run loaded code 20 and read 79.27 dB (CI run of 04:41 UTC). Its 1024-sample record scatters by a few decibels between circuits that differ only slightly (failure note 26). The mismatch samples were drawn anew when the clock generator's delay capacitor became a kit device (failure note 35), so every figure over samples moved, and ss_hot sample 3 now loads code 1 with rc2 at −4.04 %.
+Both DC rows are met at every corner. The DAC does not carry the last calibration decision into conversion, and a clear of the adder's error branch in overload ends the limit cycle that slow-hot at its loaded code held at −3 dBFS (failure notes 30 and 31). The calibration's searches round to the nearest step at every corner (failure note 32). The sine run loaded code 20 and read 83.78 dB; with the DAC's earlier element drivers it read 79.27 dB (CI run of 2026-12-25, 04:41 UTC). Its 1024-sample record scatters by a few decibels between circuits that differ only slightly (failure note 26). The mismatch samples were drawn anew when the clock generator's delay capacitor became a kit device (failure note 35), so every figure over samples moved, and ss_hot sample 3 now loads code 1 with rc2 at −4.04 %.
 
 The model bench and the top bench take the loop model's blocks from one characterisation, `benches/characterise.py`, at their own corner and sample, the model bench at the code the search would load and the top bench at the code its calibration loaded. Besides the DAC, the integrators, OTA1's lag, the block limits and int1's noise, the model carries OTA2's lag and leak, the adder's loop gain and settling, the seven comparators' switching points from a short threshold run and the noise of int2 and the adder. The adder's noise is an estimate from its held transfer phase, without kT/C, and the DAC lines' noise is part of int1's input noise. At tt, sample 1, the model bench read 82.90 dB with these terms and 83.86 dB without them (`signoff sim` runs before the release-state change). The model's adder loses charge near its limit as the transistors' does, its release state holds the DAC at +1 unit, and it clears the adder's error branch after eight full-scale codes in a row, as the logic does. The width of that knee and the virtual-ground error at the limit are fitted at each corner and sample to a slow ramp of the adder alone, which follows the ramps into its limits in the same deck. What the model still leaves out is the kick-back of the comparators on the adder output, the timing errors of the DAC's transitions (section 1.4) and every block's noise in transient, which ngspice cannot simulate.
 
@@ -59,7 +59,7 @@ The DAC's static spur over 200 element draws (`make dac-spur`) is −83.0 dBc at
 
 ### 1.1 Run time
 
-The whole circuit costs 630.8 Newton iterations a clock cycle at tt and 938.9 at ff_cold with 1043 MOSFETs (cpu bench of the CI run of 16:34 UTC, 0.658 and 0.979 million device evaluations), against 645.6 and 982.1 with 1007 MOSFETs before the DAC's one-gate drivers. The cpu bench runs 20 calibration cycles, in which the DAC is forced and its gates are static. In that CI run the sine run had not finished after its 80-minute limit, with 77.3 CPU minutes spent. For about its first hour three whole-circuit runs of the harmonic row, at the lowest priority, shared the host. With the earlier drivers the sine run took 78.5 and 69 minutes in the two CI runs of 04:41 and 06:21 UTC on this host, and 22.7 to 32.6 minutes on the faster hosts of 2026-12-24. The count at tt stays in the pending list, and the sine run's time on this host is that item's risk. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
+The whole circuit costs 630.8 Newton iterations a clock cycle at tt and 938.9 at ff_cold with 1043 MOSFETs (cpu bench of the CI run of 02:24 UTC, 0.658 and 0.979 million device evaluations), against 645.6 and 982.1 with 1007 MOSFETs before the DAC's one-gate drivers. The cpu bench runs 20 calibration cycles, in which the DAC is forced and its gates are static. In that CI run the sine run took 52 minutes; in the CI run of 2026-12-25, 16:34 UTC, it had not finished after its 80-minute limit, with 77.3 CPU minutes spent, while three whole-circuit runs of the harmonic row at the lowest priority shared the host for about its first hour. With the earlier drivers the sine run took 78.5 and 69 minutes in the two CI runs of 04:41 and 06:21 UTC on this host, and 22.7 to 32.6 minutes on the faster hosts of 2026-12-24. The count at tt stays in the pending list, and the sine run's time on this host is that item's risk. CPU seconds differ about 3.5 times between hosts, so the rows on device evaluations, which every host shares, plan the long runs.
 
 ### 1.2 Layout
 
@@ -75,16 +75,27 @@ The spectrum below is of the sine run of the CI run of 2026-12-25, 04:41 UTC, wi
 
 ### 1.4 Harmonics in band
 
-The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. A record takes about 75 CPU minutes at tt on this host, so the row runs outside CI. The following table gives the runs of 2026-12-25 (`signoff sim`, the earlier DAC started at 13:55 UTC and the present one at 14:58 UTC), on the schematic with int1 read from its extracted layout. The `dac_isi` figures below are on the schematic, and the SNDR losses come from the ideal loop model. The harmonics are read over ±1 bin from the saved records; the runs printed them over ±2 bins, which for the second harmonic took in the skirt of the tone.
+The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. Its runs keep trtol at 1, the value that XSPICE sets with the logic in the deck, with reltol 1e-3 and device bypass; at trtol 7, the setting of the other long runs, each DAC driver edge falls in about one time step, and where that step lands moves the charge that the edge delivers. trtol 1 doubles the run's Newton iterations (199408 against 99668 in 50 µs of the deck at ss_cold, scratch runs of 2026-12-25), and a record then takes about 110 to 120 CPU minutes on this host, which other runs shared for most of that time, so the row runs outside CI. The following table gives the runs of `signoff sim` started on 2026-12-26 at 00:01 UTC, on the schematic with int1 read from its extracted layout; the harmonics are read over ±1 bin.
 
-| Corner | DAC element drivers | harmonic_sndr, dB | records, dB | HD2, HD3, HD4, dBc |
+| Corner | harmonic_sndr, dB | records, dB | HD2, HD3, HD4, dBc |
+|---|---|---|---|
+| tt | 76.28 (missed) | 75.65 to 77.27 | −89.9, −77.4, −86.4 |
+| ss_cold | 78.00 | 77.89 to 79.32 | −94.9, −79.1, −84.6 |
+| ss_hot | not run at trtol 1 | | |
+| ff_cold | not run at trtol 1 | | |
+
+`make edge-numerics` shows what the row's numerics do to the DAC's charge. It runs the clock generator, the quantizer and the DAC alone on the ideal loop's codes for the row's tone at three settings: dac_isi's numerics (reltol 1e-4, no bypass, steps of 2 ns at most), which resolve each edge, the row's, and trtol 7. It integrates each period's DAC charge over each run's own time points and reads the difference from dac_isi's numerics in band against the tone. The row edge_charge_error holds that difference at −100 dBc for the row's numerics.
+
+| Corner | edge_charge_error (row's numerics), dBc | its third harmonic, dBc | at trtol 7, dBc | its third harmonic, dBc |
 |---|---|---|---|---|
-| tt | earlier, unequal | 78.62 | 77.94 to 80.96 | −86.2, −81.8, −83.6 |
-| ss_cold | earlier, unequal | 73.78 (missed) | 73.35 to 74.32 | −80.6, −75.7, −82.5 |
-| tt | one gate for both sides | 81.98 | 80.91 to 84.94 | −96.2, −84.4, −92.1 |
-| ss_cold | one gate for both sides | 77.47 (missed) | 77.03 to 79.09 | −90.2, −79.4, −84.0 |
+| tt | −112.6 | −118.5 | −72.3 | −74.2 |
+| ss_cold | −114.5 | −116.4 | −77.4 | −82.5 |
+| ss_hot | −104.7 | −112.2 | −75.3 | −76.1 |
+| ff_cold | −117.5 | −119.1 | −79.4 | −83.0 |
 
-Each DAC element drove its two sides through different gates, so its charge depended on which element switched and on the direction of the change, which a thermometer DAC turns into distortion (failure note 36). Both sides are now driven through the same gate, the outp side from tb and the outn side from t. `make dac-isi` runs the clock generator, the quantizer and the DAC alone on a random code sequence and fits each period's charge to each element's changes. The spread of the elements' delays and the largest part that follows the direction of the change fell from 152.9 and 167.9 ps to 55.0 and 17.1 ps at tt and from 197.2 and 243.1 ps to 47.3 and 12.0 ps at ss_cold, and the ideal loop model with those errors in its DAC loses 0.38 and 0.27 dB at −6 dBFS against 7.95 and 10.91 dB before (`signoff sim` runs of `dac_isi` on 2026-12-25). With the present drivers it read 54.0 and 10.4 ps at ff_cold and 80.1 and 19.1 ps at ss_hot, a model loss of 0.22 and 0.59 dB. At ss_cold the row still misses by 0.53 dB: the even harmonics fell as the model foretold, but the third, which the DAC's transition errors do not explain, is left at −79.4 dBc, and its cause was not traced. The whole circuit was not run with this tone at ss_hot and ff_cold. The row stands in `signoff/pending` for both reasons.
+These are `signoff sim` runs of `edge_numerics` on 2026-12-26, on the schematic. The runs of the row made before 2026-12-26 used trtol 7, and their figures carry that error (failure note 36).
+
+Each DAC element drove its two sides through different gates, so its charge depended on which element switched and on the direction of the change, which a thermometer DAC turns into distortion (failure note 36). Both sides are now driven through the same gate, the outp side from tb and the outn side from t. `make dac-isi` runs the clock generator, the quantizer and the DAC alone on a random code sequence and fits each period's charge to each element's changes. The spread of the elements' delays and the largest part that follows the direction of the change fell from 152.9 and 167.9 ps to 55.0 and 17.1 ps at tt and from 197.2 and 243.1 ps to 47.3 and 12.0 ps at ss_cold, and the ideal loop model with those errors in its DAC loses 0.38 and 0.27 dB at −6 dBFS against 7.95 and 10.91 dB before (`signoff sim` runs of `dac_isi` on 2026-12-25, on the schematic). With the present drivers it read 54.0 and 10.4 ps at ff_cold and 80.1 and 19.1 ps at ss_hot, a model loss of 0.22 and 0.59 dB. At trtol 1 the row misses at tt by 1.72 dB and holds at ss_cold with no margin, and the third harmonic, at −77.4 and −79.1 dBc, sets both. In the DAC bench above the DAC's charge at these numerics lies within −112.6 and −114.5 dBc of that at resolved numerics, so the time steps of the DAC's edges do not account for that harmonic. Its cause was not traced. The whole circuit was not run at reltol 1e-4 without bypass, nor at ss_hot and ff_cold at trtol 1, and the row stands in `signoff/pending`.
 
 ## 2. Use
 
@@ -98,10 +109,11 @@ The tests run pytest and then `signoff run` on each configuration in `signoff/`:
 
     make test
 
-The whole circuit with a tone whose harmonics fall in band at the four corners (section 1.4), sixteen runs of about 75 CPU minutes each at tt, and the DAC's transition charge at the four corners run outside CI by:
+The whole circuit with a tone whose harmonics fall in band at the four corners (section 1.4), sixteen runs of about 110 to 120 CPU minutes each, the DAC's transition charge, and the DAC's charge at the harmonic row's numerics against resolved ones, each at the four corners, run outside CI by:
 
     make harmonics
     make dac-isi
+    make edge-numerics
 
 The datasheet's plots of the model's SNDR against input level and of the trim codes and residues are made outside CI, after `make test`, by:
 
