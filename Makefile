@@ -94,11 +94,11 @@ dac-spur: setup
 # ----------------------------------------------------------------------------
 # The whole circuit with a tone whose second to fourth harmonics fall in the
 # band, four 1024-period records at each corner, every corner at once: 16
-# ngspice runs of one thread at trtol 1, each twice the Newton iterations of
-# the other long runs (README section 1.4 gives their CPU time). Each
-# corner's figures and the row's verdict are in build/harmonics-CORNER.log
-# and build/harmonics/CORNER/spec. edge-numerics checks the DAC charge at the
-# row's numerics against resolved ones.
+# ngspice runs of one thread at trtol 1 and without device bypass (README
+# section 1.4 gives their CPU time). Each corner's figures and the row's
+# verdict are in build/harmonics-CORNER.log and build/harmonics/CORNER/spec.
+# edge-numerics checks the DAC charge at the row's numerics against resolved
+# ones.
 
 HARMONIC_CORNERS ?= tt ss_cold ss_hot ff_cold
 

@@ -4,8 +4,8 @@
 # The clock generator, the quantizer and the DAC of dac_isi.py, driven by
 # the codes of the ideal loop model for the harmonic row's tone (-6 dBFS,
 # 12.5 kHz), run at three settings: dac_isi's numerics, which resolve each
-# DAC driver edge in time; the numerics of benches/harmonics.sp; and the
-# same with trtol 7, the setting of the other long runs. Each period's DAC
+# DAC driver edge in time; the numerics of benches/harmonics.sp; and trtol
+# 7 with device bypass, the setting of the other long runs. Each period's DAC
 # charge is integrated over the run's own time points, as int1's capacitor
 # integrates it, and the difference from dac_isi's numerics is read in
 # band against the tone. The harmonic row rests on that difference.
@@ -34,7 +34,7 @@ MINUTES = 120                     # wall minutes a run; the resolved run is the 
 # to 1, and these decks, without logic, set it themselves
 SETTINGS = {
     "resolved": NUMERICS,
-    "harmonic": (".option num_threads=1 method=trap bypass=1 klu trtol=1", "78.125n {stop} 0 20n"),
+    "harmonic": (".option num_threads=1 method=trap bypass=0 klu trtol=1", "78.125n {stop} 0 20n"),
     "trtol7": (".option num_threads=1 method=trap bypass=1 klu trtol=7", "78.125n {stop} 0 20n"),
 }
 

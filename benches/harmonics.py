@@ -33,7 +33,7 @@ DC_BINS = 1
 HARMONICS = (2, 3, 4)
 CYCLES = 1140             # clock periods in the clock file, past the 352 us run
 SIGNAL_RMS = 0.45 / np.sqrt(2)      # differential -6 dBFS tone, V rms
-MINUTES = 230
+MINUTES = 400
 
 # (name, clock jitter seed, input phase in degrees); the phases step by the
 # golden angle, so any first few records spread over the cycle

@@ -9,7 +9,7 @@ rudder-sigma whole circuit, -6 dBFS sine in bin 4 of 1024, harmonics in band
 * clock from make_clock.py, and {phase} the record's input phase. Each T,
 * TRIM and READY output drives one kit buffer input, as logic would load it.
 
-.option num_threads=1 method=trap bypass=1 klu
+.option num_threads=1 method=trap bypass=0 klu
 .include $ROOT/ip/quantizer.spice
 .include $ROOT/ip/rudder_sigma.spice
 .model rs_cal_logic d_cosim simulation="$ROOT/build/cosim/rs_cal_cosim.so"
@@ -66,6 +66,8 @@ xl13 ready 0 0 vdd vdd l13 sky130_fd_sc_hd__buf_2
 * trtol stays at the 1 that XSPICE sets with the logic in the deck: at
 * the 7 of the other long runs each DAC driver edge falls in one time
 * step, and where that step lands moves the charge the edge delivers.
+* Device bypass is off: at reltol 1e-3 the device evaluations that it
+* skips put a third harmonic near -78 dBc into the records.
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 78.125n 352u 0 20n
 let half = supply/2

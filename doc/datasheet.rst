@@ -116,11 +116,11 @@ The figures below come from the clean-clone ``.ci/run`` started on 2026-12-26 at
      - transistors
    * - harmonic_sndr (own row, outside CI), −6 dBFS at 12.5 kHz, whole circuit, four records a corner
      - ≥ 78 dB
-     - 76.28 at tt (missed), 78.00 at ss_cold (``make harmonics`` at trtol 1, ``signoff sim`` runs started on 2026-12-26 at 00:01 UTC); not run at ss_hot and ff_cold at trtol 1
+     - 85.98 at tt, 85.85 at ss_cold (``make harmonics`` at trtol 1, reltol 1e-3 and no device bypass, ``signoff sim`` runs started on 2026-12-26 at 16:18 UTC); not run at ss_hot and ff_cold at this setting
      - transistors, schematic with int1 extracted
    * - edge_charge_error (own row, outside CI), the DAC's charge at harmonic_sndr's numerics less that at resolved numerics, in band
      - ≤ −100 dBc
-     - −112.6 at tt, −114.5 at ss_cold, −104.7 at ss_hot, −117.5 at ff_cold (``make edge-numerics``, ``signoff sim`` runs on 2026-12-26); −72.3 to −79.4 at trtol 7
+     - −121.0 at tt, −115.3 at ss_cold, −113.9 at ss_hot, −121.0 at ff_cold (``make edge-numerics``, ``signoff sim`` runs on 2026-12-26); −72.3 to −79.4 at trtol 7 with bypass
      - transistors, schematic
    * - sndr, −6 dBFS, 5 samples a corner
      - ≥ 78 dB
@@ -268,7 +268,7 @@ The main configuration ends in SIGNOFF OPEN, not SIGNOFF PASS, because of the it
    * - device_evals_tt (own row)
      - 0.658 million device evaluations a cycle against 0.5 million (CI run of section 4) after four recorded attempts. The wider non-overlap gap that the sine row needs added 5 %, and the DAC's one-gate drivers 1.2 %. In that run the sine run took 52 minutes on this host; in the CI run of 2026-12-25, 16:34 UTC, it had not finished after its 80-minute limit, and with the earlier drivers it took 78.5 and 69 minutes in two CI runs on this host.
    * - harmonic_sndr (own row)
-     - At trtol 1 the whole circuit with a tone whose second to fourth harmonics fall in band reads 76.28 dB at tt and 78.00 dB at ss_cold, with the third harmonic at −77.4 and −79.1 dBc, whose cause was not traced (failure note 36). The DAC's charge at these numerics lies within −104.7 to −117.5 dBc of that at resolved numerics (edge_charge_error). It was not run at ss_hot and ff_cold at trtol 1, where a record takes about 110 to 120 CPU minutes on this host, nor at reltol 1e-4 without bypass.
+     - At trtol 1, reltol 1e-3 and no device bypass the whole circuit with a tone whose second to fourth harmonics fall in band reads 85.98 dB at tt and 85.85 dB at ss_cold. It was not run at ss_hot and ff_cold at this setting, where a record takes 157 to 167 CPU minutes on this host.
    * - dac_spur_yield
      - The DAC's static spur at 0.021 % per resistor has a 99th percentile of −83.0 dBc against −85 dBc over 200 draws (``make dac-spur``). About 0.017 % is needed, 1.6 times the element area.
    * - model_adder_knee

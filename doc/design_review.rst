@@ -204,7 +204,7 @@ A later review ran the whole circuit as built, profiled its run time and read ev
      - Both sides through one OAI21 gate, from tb and t.
      - ``harmonic_sndr`` (``make harmonics``), ``dac_isi``, pytest ``test_dac_drive``.
    * - R33
-     - At trtol 7 each DAC driver edge fell in one time step, so harmonic_sndr's figures carried an error of the DAC's charge.
+     - At trtol 7 DAC driver edges fell in one time step, and device bypass at reltol 1e-3 added a third harmonic near −78 dBc to harmonic_sndr.
      - Minor
-     - The row runs at trtol 1.
-     - ``edge_charge_error`` (``make edge-numerics``) against dac_isi's numerics.
+     - The row runs at trtol 1 without bypass.
+     - ``edge_charge_error`` (``make edge-numerics``).

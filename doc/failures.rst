@@ -304,4 +304,4 @@ Each element drove its two sides through different paths. Elements 0 and 1 drove
 
 Both sides of each element are now driven through the same gate, an OAI21 with its force inputs static in conversion, the outp side from tb and the outn side from t. A rising and a falling element then pass the same two edges in the sum of their sides, whatever the latch's and the gates' own rise and fall, and every element passes the same gates. The force decode keeps the same three forced levels. The spread now reads 55.0, 47.3, 54.0 and 80.1 ps at tt, ss_cold, ff_cold and ss_hot, the direction term 17.1, 12.0, 10.4 and 19.1 ps, and the model's loss 0.38, 0.27, 0.22 and 0.59 dB (``dac_isi``, ``signoff sim`` runs on 2026-12-25). ``tests/test_dac_drive.py`` fails if an element's two gates differ or do not both pass their input in conversion. The DAC has 36 more MOSFETs (1043 in the whole circuit), and the whole circuit took 938.9 Newton iterations a cycle at ff_cold, against 982.1 before, 0.979 million device evaluations against the 1.0 of device_evals_ff_cold (cpu bench, ``signoff sim`` run on 2026-12-25). harmonic_sndr then read 81.98 dB at tt and 77.47 dB at ss_cold, its records at ss_cold 77.03 to 79.09 dB and its harmonics there at −90.2, −79.4 and −84.0 dBc (``signoff sim`` runs started on 2026-12-25 at 14:58 UTC). The even harmonics fell as the model foretold. In the clean-clone CI run of 16:34 UTC every row held but device_evals_tt (0.658 million, 630.8 iterations a cycle at tt) and sine_sndr, whose run had not finished after its 80-minute limit, with 77.3 CPU minutes spent; three whole-circuit runs of the harmonic row at the lowest priority shared the host for about the first hour of it. The cpu bench counts calibration cycles, in which the DAC's gates are static. In the sine deck cut to 40 µs at tt (``signoff sim`` scratch runs on 2026-12-25), the 61 conversion cycles after 21 µs took 37214 Newton iterations against 38110 with the earlier drivers, 2.4 % fewer, so with 3.6 % more MOSFETs the device evaluations of conversion rose by about 1 %.
 
-Every run of the row until then set trtol to 7, the setting of the other long runs, at which each T and DAC driver edge falls in about one time step. In 50 µs of the row's deck at ss_cold, fewer than one time point in ten fell inside an edge's 10 to 90 % swing at trtol 7, and the T edges came 6.995 to 7.650 ns after their CLK fall; at trtol 1 two to three points fell inside each swing and the edges came 7.204 to 7.414 ns after it, and at reltol 1e-4 without bypass 7.217 to 7.410 ns (``signoff sim`` scratch runs of 2026-12-25). Where the step lands moves the charge that the edge puts into int1, and dac_isi, at reltol 1e-4 without bypass, could not see that. ``benches/edge_numerics.py`` runs the clock generator, the quantizer and the DAC on the ideal loop's codes for the row's tone and reads the DAC's charge a period against that at dac_isi's numerics, in band. At trtol 7 the difference is −72.3, −77.4, −75.3 and −79.4 dBc at tt, ss_cold, ss_hot and ff_cold, its third harmonic −82.5 dBc at ss_cold; at trtol 1 it is −112.6, −114.5, −104.7 and −117.5 dBc (``signoff sim`` runs of 2026-12-26). The row now runs at trtol 1, the row edge_charge_error holds that difference at −100 dBc, and the row's Newton iterations doubled (199408 against 99668 in those 50 µs). At trtol 1 the row reads 76.28 dB at tt, its records 75.65 to 77.27 dB and its harmonics at −89.9, −77.4 and −86.4 dBc, and 78.00 dB at ss_cold, its records 77.89 to 79.32 dB and its harmonics at −94.9, −79.1 and −84.6 dBc (``signoff sim`` runs started on 2026-12-26 at 00:01 UTC). The even harmonics stay low, and the third, near −78 dBc at both corners, is not, by that bench, an error of the DAC's edge time steps. At trtol 7 the edges' charge error at tt, −72.3 dBc in band with its third harmonic at −74.2 dBc, was larger than that harmonic, so the runs at trtol 7 could not show it. Its cause was not traced. The whole circuit was not run at reltol 1e-4 without bypass, and ss_hot and ff_cold were not run at trtol 1.
+Every run of the row until then set trtol to 7, the setting of the other long runs, at which each T and DAC driver edge falls in about one time step. In 50 µs of the row's deck at ss_cold, fewer than one time point in ten fell inside an edge's 10 to 90 % swing at trtol 7, and the T edges came 6.995 to 7.650 ns after their CLK fall; at trtol 1 two to three points fell inside each swing and the edges came 7.204 to 7.414 ns after it, and at reltol 1e-4 without bypass 7.217 to 7.410 ns (``signoff sim`` scratch runs of 2026-12-25). Where the step lands moves the charge that the edge puts into int1, and dac_isi, at reltol 1e-4 without bypass, could not see that. ``benches/edge_numerics.py`` runs the clock generator, the quantizer and the DAC on the ideal loop's codes for the row's tone and reads the DAC's charge a period against that at dac_isi's numerics, in band. At trtol 7 the difference is −72.3, −77.4, −75.3 and −79.4 dBc at tt, ss_cold, ss_hot and ff_cold, its third harmonic −82.5 dBc at ss_cold; at trtol 1 it was −112.6, −114.5, −104.7 and −117.5 dBc (``signoff sim`` runs of 2026-12-26, before 16:00 UTC). The row moved to trtol 1, with the row edge_charge_error holding that difference at −100 dBc, and its Newton iterations doubled (199408 against 99668 in those 50 µs). It then read 76.28 dB at tt and 78.00 dB at ss_cold, with the third harmonic at −77.4 and −79.1 dBc (``signoff sim`` runs started on 2026-12-26 at 00:01 UTC). Those runs kept device bypass on. Bypass reuses a device's last evaluation while its terminal voltages and currents move by less than reltol of their value plus a small absolute tolerance, so at reltol 1e-3 it skips evaluations throughout the whole circuit; edge_numerics held only the DAC's charge and could not see it. With bypass off and trtol 1, reltol 1e-3 and the 20 ns step kept, the row reads 85.98 dB at tt, its records 89.07 to 92.74 dB and its harmonics at −97.1, −98.4 and −89.1 dBc, and 85.85 dB at ss_cold, its records 87.74 to 92.58 dB and its harmonics at −96.6, −97.2 and −89.1 dBc (``signoff sim`` runs started on 2026-12-26 at 16:18 UTC). edge_charge_error without bypass reads −121.0, −115.3, −113.9 and −121.0 dBc at tt, ss_cold, ss_hot and ff_cold (runs started between 16:21 and 17:42 UTC). A record took 157 to 167 CPU minutes, against about 110 to 120 with bypass, and up to 203 minutes of wall time with eight records and the DAC bench sharing the eight cores, so the per-record limit of harmonics.py rose from 230 to 400 minutes and the bench's from 240 to 420. The row now runs without bypass. ss_hot and ff_cold were not run at this setting.

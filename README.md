@@ -27,7 +27,7 @@ The following table lists the main rows.
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | sine_sndr, whole circuit, −6 dBFS | ≥ 78 dB | 83.78 at tt | transistors |
-| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 76.28 at tt (missed), 78.00 at ss_cold, at trtol 1; not run at ss_hot and ff_cold at trtol 1 | transistors, schematic with int1 extracted (section 1.4) |
+| harmonic_sndr (own row, outside CI), whole circuit, −6 dBFS at 12.5 kHz, four records | ≥ 78 dB | 85.98 at tt, 85.85 at ss_cold; not run at ss_hot and ff_cold at this setting | transistors, schematic with int1 extracted (section 1.4) |
 | sndr, 5 samples a corner | ≥ 78 dB | 81.67 to 84.29 | model |
 | dc_transfer | ≤ 2 % FS | 0.134 tt, 0.402 ss_cold, 0.134 ss_hot, 0.134 ff_cold | transistors |
 | model_agreement | ≤ 1 % FS | 0.223 tt, 0.223 ss_cold, 0.000 ss_hot, 0.223 ff_cold | model against transistors |
@@ -75,27 +75,27 @@ The spectrum below is of the sine run of the CI run of 2026-12-25, 04:41 UTC, wi
 
 ### 1.4 Harmonics in band
 
-The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. Its runs keep trtol at 1, the value that XSPICE sets with the logic in the deck, with reltol 1e-3 and device bypass; at trtol 7, the setting of the other long runs, each DAC driver edge falls in about one time step, and where that step lands moves the charge that the edge delivers. trtol 1 doubles the run's Newton iterations (199408 against 99668 in 50 µs of the deck at ss_cold, scratch runs of 2026-12-25), and a record then takes about 110 to 120 CPU minutes on this host, which other runs shared for most of that time, so the row runs outside CI. The following table gives the runs of `signoff sim` started on 2026-12-26 at 00:01 UTC, on the schematic with int1 read from its extracted layout; the harmonics are read over ±1 bin.
+The sine row's tone puts only its second and third harmonics in band. `make harmonics` runs the whole circuit with a −6 dBFS tone at 12.5 kHz, bin 4 of 1024, whose second to fourth harmonics all fall in band: four 1024-period records at each corner, each with its own clock jitter draw and input phase and with each T, TRIM and READY output loading a kit buffer input. The row harmonic_sndr of `benches/harmonics.toml` holds the signal over the records' mean noise and distortion, with int1's input noise over the band added, at 78 dB. Its runs use trtol 1, reltol 1e-3 and no device bypass. The other long runs' trtol 7 lets each DAC driver edge fall in about one time step, which moves the charge that the edge delivers, and device bypass at reltol 1e-3 adds a third harmonic near −78 dBc to the records (failure note 36). A record takes 157 to 167 CPU minutes on this host, so the row runs outside CI. The following table gives the runs of `signoff sim` started on 2026-12-26 at 16:18 UTC, on the schematic with int1 read from its extracted layout; the harmonics are read over ±1 bin.
 
 | Corner | harmonic_sndr, dB | records, dB | HD2, HD3, HD4, dBc |
 |---|---|---|---|
-| tt | 76.28 (missed) | 75.65 to 77.27 | −89.9, −77.4, −86.4 |
-| ss_cold | 78.00 | 77.89 to 79.32 | −94.9, −79.1, −84.6 |
-| ss_hot | not run at trtol 1 | | |
-| ff_cold | not run at trtol 1 | | |
+| tt | 85.98 | 89.07 to 92.74 | −97.1, −98.4, −89.1 |
+| ss_cold | 85.85 | 87.74 to 92.58 | −96.6, −97.2, −89.1 |
+| ss_hot | not run at this setting | | |
+| ff_cold | not run at this setting | | |
 
-`make edge-numerics` shows what the row's numerics do to the DAC's charge. It runs the clock generator, the quantizer and the DAC alone on the ideal loop's codes for the row's tone at three settings: dac_isi's numerics (reltol 1e-4, no bypass, steps of 2 ns at most), which resolve each edge, the row's, and trtol 7. It integrates each period's DAC charge over each run's own time points and reads the difference from dac_isi's numerics in band against the tone. The row edge_charge_error holds that difference at −100 dBc for the row's numerics.
+`make edge-numerics` shows what the row's numerics do to the DAC's charge. It runs the clock generator, the quantizer and the DAC alone on the ideal loop's codes for the row's tone at three settings: dac_isi's numerics (reltol 1e-4, no bypass, steps of 2 ns at most), which resolve each edge, the row's, and trtol 7 with device bypass. It integrates each period's DAC charge over each run's own time points and reads the difference from dac_isi's numerics in band against the tone. The row edge_charge_error holds that difference at −100 dBc for the row's numerics.
 
-| Corner | edge_charge_error (row's numerics), dBc | its third harmonic, dBc | at trtol 7, dBc | its third harmonic, dBc |
+| Corner | edge_charge_error (row's numerics), dBc | its third harmonic, dBc | at trtol 7 with bypass, dBc | its third harmonic, dBc |
 |---|---|---|---|---|
-| tt | −112.6 | −118.5 | −72.3 | −74.2 |
-| ss_cold | −114.5 | −116.4 | −77.4 | −82.5 |
-| ss_hot | −104.7 | −112.2 | −75.3 | −76.1 |
-| ff_cold | −117.5 | −119.1 | −79.4 | −83.0 |
+| tt | −121.0 | −124.2 | −72.3 | −74.2 |
+| ss_cold | −115.3 | −115.6 | −77.4 | −82.5 |
+| ss_hot | −113.9 | −116.1 | −75.3 | −76.1 |
+| ff_cold | −121.0 | −121.9 | −79.4 | −83.0 |
 
-These are `signoff sim` runs of `edge_numerics` on 2026-12-26, on the schematic. The runs of the row made before 2026-12-26 used trtol 7, and their figures carry that error (failure note 36).
+These are `signoff sim` runs of `edge_numerics` started on 2026-12-26 between 16:21 and 17:42 UTC, on the schematic.
 
-Each DAC element drove its two sides through different gates, so its charge depended on which element switched and on the direction of the change, which a thermometer DAC turns into distortion (failure note 36). Both sides are now driven through the same gate, the outp side from tb and the outn side from t. `make dac-isi` runs the clock generator, the quantizer and the DAC alone on a random code sequence and fits each period's charge to each element's changes. The spread of the elements' delays and the largest part that follows the direction of the change fell from 152.9 and 167.9 ps to 55.0 and 17.1 ps at tt and from 197.2 and 243.1 ps to 47.3 and 12.0 ps at ss_cold, and the ideal loop model with those errors in its DAC loses 0.38 and 0.27 dB at −6 dBFS against 7.95 and 10.91 dB before (`signoff sim` runs of `dac_isi` on 2026-12-25, on the schematic). With the present drivers it read 54.0 and 10.4 ps at ff_cold and 80.1 and 19.1 ps at ss_hot, a model loss of 0.22 and 0.59 dB. At trtol 1 the row misses at tt by 1.72 dB and holds at ss_cold with no margin, and the third harmonic, at −77.4 and −79.1 dBc, sets both. In the DAC bench above the DAC's charge at these numerics lies within −112.6 and −114.5 dBc of that at resolved numerics, so the time steps of the DAC's edges do not account for that harmonic. Its cause was not traced. The whole circuit was not run at reltol 1e-4 without bypass, nor at ss_hot and ff_cold at trtol 1, and the row stands in `signoff/pending`.
+Each DAC element drove its two sides through different gates, so its charge depended on which element switched and on the direction of the change, which a thermometer DAC turns into distortion (failure note 36). Both sides are now driven through the same gate, the outp side from tb and the outn side from t. `make dac-isi` runs the clock generator, the quantizer and the DAC alone on a random code sequence and fits each period's charge to each element's changes. The spread of the elements' delays and the largest part that follows the direction of the change fell from 152.9 and 167.9 ps to 55.0 and 17.1 ps at tt and from 197.2 and 243.1 ps to 47.3 and 12.0 ps at ss_cold, and the ideal loop model with those errors in its DAC loses 0.38 and 0.27 dB at −6 dBFS against 7.95 and 10.91 dB before (`signoff sim` runs of `dac_isi` on 2026-12-25, on the schematic). With the present drivers it read 54.0 and 10.4 ps at ff_cold and 80.1 and 19.1 ps at ss_hot, a model loss of 0.22 and 0.59 dB. With these drivers harmonic_sndr holds at tt and ss_cold (table above); it was not run at ss_hot and ff_cold at its numerics, and the row stands in `signoff/pending`.
 
 ## 2. Use
 
@@ -109,7 +109,7 @@ The tests run pytest and then `signoff run` on each configuration in `signoff/`:
 
     make test
 
-The whole circuit with a tone whose harmonics fall in band at the four corners (section 1.4), sixteen runs of about 110 to 120 CPU minutes each, the DAC's transition charge, and the DAC's charge at the harmonic row's numerics against resolved ones, each at the four corners, run outside CI by:
+The whole circuit with a tone whose harmonics fall in band at the four corners (section 1.4), sixteen runs of 157 to 167 CPU minutes each, the DAC's transition charge, and the DAC's charge at the harmonic row's numerics against resolved ones, each at the four corners, run outside CI by:
 
     make harmonics
     make dac-isi
